@@ -1,0 +1,32 @@
+Lonchop loop gain by Tian's probe between VOUT and SENSE
+.include harness.inc
+.param iload=1e-3 esr=0.1 chop=0 chop_phase=0
+
+.save v(vout) i(VPROBE) v(xdut.eo) v(xdut.fb) v(vref)
+.control
+* voltage injection
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 20 10 100meg
+let v_volt = v(vout)
+let i_volt = i(VPROBE)
+let ea = v(xdut.eo)/(v(xdut.fb) - v(vref))
+
+* current injection
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 10 100meg
+let v_curr = v(vout)
+let i_curr = i(VPROBE)
+
+let loop = -1/(1 - 1/(2*(ac1.i_volt*v_curr - ac1.v_volt*i_curr) + ac1.v_volt + i_curr))
+let loop_re = real(loop)
+let loop_im = imag(loop)
+let ea_re = real(ac1.ea)
+let ea_im = imag(ac1.ea)
+wrdata loop.txt loop_re loop_im ea_re ea_im
+echo "loop gain written"
+.endc
+.end

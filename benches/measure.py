@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Lonchop bench figures computed from the waveforms that a deck writes."""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, count):
+    """Columns of a wrdata file: x, then one y column for each vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} cannot be read: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * count:
+        raise MeasureError(f"{path} holds {table.shape[1]} columns in {table.shape[0]} rows, not {2 * count} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not a number")
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
+
+
+def phase_margin(freq, loop):
+    """Unity-gain frequency and phase margin of a loop gain that is positive at DC for negative feedback."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls below 1")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} deg, so the feedback is not negative at DC")
+    share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossing = math.exp(math.log(freq[k - 1]) + share * (math.log(freq[k]) - math.log(freq[k - 1])))
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return crossing, 180.0 + phase_at
+
+
+def pole_frequency(freq, gain):
+    """First frequency where a transfer falls 3 dB below its low-frequency value."""
+    magnitude = np.abs(gain)
+    edge = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < edge)[0]
+    if len(below) == 0:
+        raise MeasureError("the transfer does not fall 3 dB within the sweep")
+    k = below[0]
+    share = (magnitude[k - 1] - edge) / (magnitude[k - 1] - magnitude[k])
+    return math.exp(math.log(freq[k - 1]) + share * (math.log(freq[k]) - math.log(freq[k - 1])))
+
+
+def settle_time(time, value, target, band):
+    """Time after which the waveform stays within band of target to the end."""
+    outside = np.nonzero(np.abs(value - target) > band)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the waveform is outside the band at the end of the run")
+    return float(time[last + 1])
+
+
+def overshoot(value, target):
+    return max(0.0, float(np.max(value)) - target)
+
+
+def report_loop(folder):
+    freq, (loop_re, loop_im, ea_re, ea_im) = read_columns(folder / "loop.txt", 4)
+    crossing, margin = phase_margin(freq, loop_re + 1j * loop_im)
+    ea = ea_re + 1j * ea_im
+    print(f"pm_deg = {margin:.4g}")
+    print(f"ugb_mhz = {crossing / 1e6:.4g}")
+    print(f"ea_gain = {abs(ea[0]):.4g}")
+    print(f"eo_pole_mhz = {pole_frequency(freq, ea) / 1e6:.4g}")
+
+
+def report_startup(folder):
+    time, (vout,) = read_columns(folder / "startup.txt", 1)
+    print(f"settle_us = {settle_time(time, vout, 1.2, 0.012) * 1e6:.4g}")
+    print(f"overshoot_mv = {overshoot(vout, 1.2) * 1e3:.4g}")
+
+
+REPORTS = {"loop": report_loop, "startup": report_startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in REPORTS:
+        print(f"usage: measure.py {'|'.join(REPORTS)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"measuring {argv[1]} in {folder}", file=sys.stderr)
+    try:
+        REPORTS[argv[1]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

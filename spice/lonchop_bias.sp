@@ -1,0 +1,65 @@
+* Lonchop bias distribution
+.subckt lonchop_bias VIN VSS IBIAS EA_TAIL EA_PB EA_NB EA_REP BUF_IB TBUF_IB BT
+
+* flat reference from the 1 uA input
+* long L for mirror accuracy and output resistance
+XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 PREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP0 PREF PREF VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica sink, 3.125 uA
+* 1 mA times the replica's 2 um over the pass device's 640 um
+XMN2 EA_REP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.25 l=4 ad=1.81 as=1.81 pd=13.08 ps=13.08
+
+* flat sources, 2 uA each
+XMP1 EA_NB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 BUF_IB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the test buffer's copy carries nothing while that buffer is disabled
+XMP3 TBUF_IB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* constant-gm core
+* lvt in weak inversion like the error amplifier's pair, so gm_in follows 1/R_B
+XMC1 NCORE NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* K = 8 as eight repeated units
+XMC2A PCORE NCORE RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2B PCORE NCORE RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2C PCORE NCORE RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2D PCORE NCORE RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2E PCORE NCORE RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2F PCORE NCORE RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2G PCORE NCORE RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2H PCORE NCORE RS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* R_B, same material as R_EA; 37 um segments set the core to 2 uA at tt
+XRB1 RS RB1 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRB4 RB3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=37
+* 1:1 PMOS mirror, 2 uA units of W 4 L 2
+XMC3 PCORE PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4 NCORE PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* core start-up
+* a quarter of the flat reference charges SUP; once NCORE rises, XMS2 pulls it low and XMS3 lets go
+XMS1 SUP PREF VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 SUP NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 PCORE SUP NCORE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* constant-gm outputs
+* EA tail, four units sourced
+XMT1 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* folding bias, two units sunk
+XMF1 EA_PB NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF2 EA_PB NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* bias test node
+* half a unit into a half-width copy of XMC1, so BT sits at NCORE without loading the core
+XMB1 BT PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 BT BT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wire load estimate
+CW1 PCORE VSS 20f
+CW2 NCORE VSS 20f
+.ends lonchop_bias

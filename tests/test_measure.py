@@ -1,0 +1,130 @@
+"""Known-answer tests of the bench measurements."""
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
+measure = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(measure)
+
+
+def two_pole(freq, gain, first, second):
+    return gain / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+
+
+def exact_margin(gain, first, second):
+    fine = np.logspace(0, 9, 2_000_001)
+    loop = two_pole(fine, gain, first, second)
+    k = np.nonzero(np.abs(loop) < 1)[0][0]
+    return fine[k], 180 + math.degrees(np.angle(loop[k]))
+
+
+@pytest.mark.parametrize("gain, first, second", [(1000, 100, 1e6), (100, 1e3, 1e5), (50, 10, 2e5)])
+def test_phase_margin_two_pole(gain, first, second):
+    freq = np.logspace(0, 9, 181)
+    crossing, margin = measure.phase_margin(freq, two_pole(freq, gain, first, second))
+    expected_crossing, expected_margin = exact_margin(gain, first, second)
+    assert crossing == pytest.approx(expected_crossing, rel=0.03)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+
+
+def test_phase_margin_tells_two_loops_apart():
+    freq = np.logspace(0, 9, 181)
+    _, wide = measure.phase_margin(freq, two_pole(freq, 100, 1e3, 1e6))
+    _, narrow = measure.phase_margin(freq, two_pole(freq, 100, 1e3, 1e5))
+    assert wide > narrow + 20
+
+
+def test_phase_margin_refuses_positive_feedback():
+    freq = np.logspace(0, 9, 181)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, -two_pole(freq, 100, 1e3, 1e5))
+
+
+def test_phase_margin_refuses_no_crossing():
+    freq = np.logspace(0, 3, 61)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, two_pole(freq, 100, 1e6, 1e7))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, two_pole(freq, 0.5, 1e3, 1e5))
+
+
+def test_pole_frequency_single_pole():
+    freq = np.logspace(0, 9, 361)
+    assert measure.pole_frequency(freq, 78 / (1 + 1j * freq / 6e6)) == pytest.approx(6e6, rel=0.02)
+    assert measure.pole_frequency(freq, 78 / (1 + 1j * freq / 3e6)) == pytest.approx(3e6, rel=0.02)
+
+
+def test_settle_time_exponential():
+    time = np.linspace(0, 100e-6, 100001)
+    tau = 5e-6
+    vout = 1.2 * (1 - np.exp(-time / tau))
+    assert measure.settle_time(time, vout, 1.2, 0.012) == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settle_time_takes_the_last_entry():
+    time = np.linspace(0, 10, 11)
+    early = np.array([0, 1.2, 1.2, 1.3, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2])
+    late = np.array([0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.3, 1.2, 1.2, 1.2, 1.2])
+    assert measure.settle_time(time, early, 1.2, 0.012) == 4
+    assert measure.settle_time(time, late, 1.2, 0.012) == 7
+
+
+def test_settle_time_refuses_an_unsettled_end():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.linspace(0, 1.2, 11) * 0.9, 1.2, 0.012)
+
+
+def test_overshoot():
+    assert measure.overshoot(np.array([0, 1.25, 1.2]), 1.2) == pytest.approx(0.05)
+    assert measure.overshoot(np.array([0, 1.1, 1.19]), 1.2) == 0
+
+
+def write(path, rows):
+    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_startup_report(tmp_path, capsys):
+    time = np.linspace(0, 100e-6, 2001)
+    vout = 1.2 * (1 - np.exp(-time / 10e-6))
+    write(tmp_path / "startup.txt", zip(time, vout))
+    measure.report_startup(tmp_path)
+    printed = capsys.readouterr().out
+    assert f"settle_us = {10 * math.log(100):.3g}"[:14] in printed
+    assert "overshoot_mv = 0" in printed
+
+
+def test_loop_report(tmp_path, capsys):
+    freq = np.logspace(1, 8, 141)
+    loop = two_pole(freq, 1000, 1e2, 2e6)
+    ea = 78 / (1 + 1j * freq / 8e6)
+    write(tmp_path / "loop.txt", zip(freq, loop.real, freq, loop.imag, freq, ea.real, freq, ea.imag))
+    measure.report_loop(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    crossing, margin = exact_margin(1000, 1e2, 2e6)
+    assert float(printed["ugb_mhz"]) == pytest.approx(crossing / 1e6, rel=0.03)
+    assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.5)
+    assert float(printed["ea_gain"]) == pytest.approx(78, rel=0.01)
+    assert float(printed["eo_pole_mhz"]) == pytest.approx(8, rel=0.03)
+
+
+def test_missing_and_garbled_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.report_loop(tmp_path)
+    (tmp_path / "startup.txt").write_text("0 0.1\n1e-6 garbled\n")
+    with pytest.raises(measure.MeasureError):
+        measure.report_startup(tmp_path)
+    (tmp_path / "startup.txt").write_text("0 0.1 0 0.2\n1e-6 0.3 1e-6 0.4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.report_startup(tmp_path)
+
+
+def test_main_fails_on_missing_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "loop"]) == 1
+    assert measure.main(["measure.py", "nothing"]) == 2
