@@ -26,7 +26,8 @@ let loop_re = real(loop)
 let loop_im = imag(loop)
 let ea_re = real(ac1.ea)
 let ea_im = imag(ac1.ea)
-wrdata loop.txt loop_re loop_im ea_re ea_im
+wrdata loop.txt loop_re loop_im
+wrdata ea.txt ea_re ea_im
 echo "loop gain written"
 .endc
 .end

@@ -73,14 +73,24 @@ def overshoot(value, target):
     return max(0.0, float(np.max(value)) - target)
 
 
-def report_loop(folder):
-    freq, (loop_re, loop_im, ea_re, ea_im) = read_columns(folder / "loop.txt", 4)
+def report_loop(folder, unity_name="ugb_mhz"):
+    freq, (loop_re, loop_im) = read_columns(folder / "loop.txt", 2)
     crossing, margin = phase_margin(freq, loop_re + 1j * loop_im)
-    ea = ea_re + 1j * ea_im
     print(f"pm_deg = {margin:.4g}")
-    print(f"ugb_mhz = {crossing / 1e6:.4g}")
+    print(f"{unity_name} = {crossing / 1e6:.4g}")
+    return freq
+
+
+def report_buffer_loop(folder):
+    report_loop(folder, "ugf_mhz")
+
+
+def report_regulator_loop(folder):
+    freq = report_loop(folder)
+    ea_freq, (ea_re, ea_im) = read_columns(folder / "ea.txt", 2)
+    ea = ea_re + 1j * ea_im
     print(f"ea_gain = {abs(ea[0]):.4g}")
-    print(f"eo_pole_mhz = {pole_frequency(freq, ea) / 1e6:.4g}")
+    print(f"eo_pole_mhz = {pole_frequency(ea_freq, ea) / 1e6:.4g}")
 
 
 def report_startup(folder):
@@ -89,7 +99,7 @@ def report_startup(folder):
     print(f"overshoot_mv = {overshoot(vout, 1.2) * 1e3:.4g}")
 
 
-REPORTS = {"loop": report_loop, "startup": report_startup}
+REPORTS = {"loop": report_regulator_loop, "buffer_loop": report_buffer_loop, "startup": report_startup}
 
 
 def main(argv):

@@ -15,7 +15,7 @@ XCLK VIN VSS CLK CHOP_DIS P1 P1B P2 P2B lonchop_clkgen
 
 * pass-gate driver and pass device
 XDRV VIN VSS EO PG PG VIN BUF_IB lonchop_buf
-XPASS VIN PG VOUT lonchop_pass
+XPASS VIN VSS PG VOUT lonchop_pass
 
 * feedback
 XDIV SENSE FB VSS lonchop_div

@@ -68,12 +68,12 @@ XMPGT GNT TBOFF VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=
 XMNHT GPT GNT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPHT GPT GNT VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* VOUT T-switch, wide for under 0.8 kOhm with the series resistor at ss_cold
+* VOUT T-switch; at 1.6 V the NMOS is off at 1.2 V, so the 60 um PMOS carries the reading
 XMNAV VOUT GNV MV VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMPAV VOUT GPV MV VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMPAV VOUT GPV MV VIN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=121 ps=121
 XMNSV MV OFFV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNBV MV GNV NA VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMPBV MV GPV NA VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMPBV MV GPV NA VIN sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=121 ps=121
 * FB T-switch, minimum width and L 0.5 so its leakage off FB stays in the pA range at 105 C
 XMNAF FB GNF MF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPAF FB GPF MF VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

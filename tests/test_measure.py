@@ -103,8 +103,9 @@ def test_loop_report(tmp_path, capsys):
     freq = np.logspace(1, 8, 141)
     loop = two_pole(freq, 1000, 1e2, 2e6)
     ea = 78 / (1 + 1j * freq / 8e6)
-    write(tmp_path / "loop.txt", zip(freq, loop.real, freq, loop.imag, freq, ea.real, freq, ea.imag))
-    measure.report_loop(tmp_path)
+    write(tmp_path / "loop.txt", zip(freq, loop.real, freq, loop.imag))
+    write(tmp_path / "ea.txt", zip(freq, ea.real, freq, ea.imag))
+    measure.report_regulator_loop(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     crossing, margin = exact_margin(1000, 1e2, 2e6)
     assert float(printed["ugb_mhz"]) == pytest.approx(crossing / 1e6, rel=0.03)
@@ -116,6 +117,11 @@ def test_loop_report(tmp_path, capsys):
 def test_missing_and_garbled_input(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.report_loop(tmp_path)
+    freq = np.logspace(1, 8, 141)
+    loop = two_pole(freq, 1000, 1e2, 2e6)
+    write(tmp_path / "loop.txt", zip(freq, loop.real, freq, loop.imag))
+    with pytest.raises(measure.MeasureError):
+        measure.report_regulator_loop(tmp_path)
     (tmp_path / "startup.txt").write_text("0 0.1\n1e-6 garbled\n")
     with pytest.raises(measure.MeasureError):
         measure.report_startup(tmp_path)
