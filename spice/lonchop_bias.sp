@@ -39,10 +39,10 @@ XMC3 PCORE PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 XMC4 NCORE PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * core start-up
-* a quarter of the flat reference charges SUP; once NCORE rises, XMS2 pulls it low and XMS3 lets go
-XMS1 SUP PREF VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 SUP NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 PCORE SUP NCORE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a 50 nA trickle charges SUP; once NCORE rises, XMS2 (four times the core diode's W/L) pulls it low and XMS3 lets go
+XMS1 SUP PREF VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS2 SUP NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS3 PCORE SUP NCORE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * constant-gm outputs
 * EA tail, four units sourced

@@ -1,0 +1,91 @@
+* Lonchop chopped error amplifier
+.subckt lonchop_ea VIN VSS REF FB EO P1 P1B P2 P2B ITAIL IPB INB IREP
+
+* tail mirror from the constant-gm current
+* 5:2, a 20 uA tail at tt; the gm sets the EO pole against R_EA
+XMTD0 ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
+XMTD1 ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
+XMT0 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
+XMT1 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
+XMT2 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
+XMT3 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
+XMT4 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
+
+* input chopper
+* minimum lvt switches for little injected charge
+XMS1 GA P1 REF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580
+XMS2 GB P1 FB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580
+XMS3 GA P2 FB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580
+XMS4 GB P2 REF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580
+
+* input pair
+* weak inversion for gm/I; W L of 105 um^2 for the chopped offset
+XM1 DA GA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.75 nf=14 ad=20.300 as=23.200 pd=144.060 ps=164.640
+XM2 DB GB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.75 nf=14 ad=20.300 as=23.200 pd=144.060 ps=164.640
+
+* folding sources
+* 6 units each, 3 IPB, W L of 480 um^2 for the chopped offset
+XMFA0 DA VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFA1 DA VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFA2 DA VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFA3 DA VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFA4 DA VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFA5 DA VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFB0 DB VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFB1 DB VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFB2 DB VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFB3 DB VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFB4 DB VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMFB5 DB VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+
+* output chopper
+* Each switch is gated by the other phase's clock, so both paths conduct in the dead time.
+* The folding currents are never interrupted and EO sees no dead-time glitch.
+XMS5 SB P2 DA VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580
+XMS6 SA P2 DB VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580
+XMS7 SA P1 DA VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580
+XMS8 SB P1 DB VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580
+
+* PMOS cascodes
+* short for low EO capacitance, long enough that both sources sit alike
+XMCA X IPB SA VIN sky130_fd_pr__pfet_01v8 w=12 l=0.75 ad=3.480 as=3.480 pd=24.580 ps=24.580
+XMCB EO IPB SB VIN sky130_fd_pr__pfet_01v8 w=12 l=0.75 ad=3.480 as=3.480 pd=24.580 ps=24.580
+
+* NMOS low-voltage cascode mirror
+* small bottom devices keep the mirror pole far above the EO pole
+XMNCA X INB NA VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.160 as=1.160 pd=8.580 ps=8.580
+XMNA NA X VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.160 as=1.160 pd=8.580 ps=8.580
+XMNCB EO INB NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.160 as=1.160 pd=8.580 ps=8.580
+XMNB NB X VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.160 as=1.160 pd=8.580 ps=8.580
+
+* PMOS source and cascode bias
+* two folding-source units at the folding density
+XMPB0 VBP1 VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+XMPB1 VBP1 VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
+* IPB times this resistor, PTAT like the weak-inversion V_DSsat, sets the folding sources' V_DS
+XRPB VBP1 IPB VSS sky130_fd_pr__res_high_po w=0.35 l=32
+
+* NMOS cascode bias
+* INB times this resistor sets the mirror's V_DS
+XRNB INB NBD VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XMNBD NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.160 as=1.160 pd=8.580 ps=8.580
+
+* EO load to the replica
+* A = gm_in R_EA, about 78
+XREA0 EO RE1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XREA1 RE1 RE2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XREA2 RE2 RE3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XREA3 RE3 RE4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XREA4 RE4 RE5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XREA5 RE5 IREP VSS sky130_fd_pr__res_high_po w=0.35 l=60
+* two fingers of the pass device's 1 um at its 1 mA density
+XMREP IREP IREP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.290 as=0.580 pd=2.580 ps=5.160
+
+* wire load estimate
+CWDA DA VSS 10f
+CWDB DB VSS 10f
+CWSA SA VSS 5f
+CWSB SB VSS 5f
+CWEO EO VSS 5f
+
+.ends lonchop_ea
