@@ -2,11 +2,18 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: regulation test pytest signoff
+.PHONY: regulation ea_open test pytest signoff
 
 # Run the regulator's main bench at one corner
 regulation:
 	signoff sim signoff/lonchop.toml regulation --corner $(CORNER)
+
+# Run the error amplifier's open-loop bench by hand, with mismatch samples of its own
+ea_open:
+	mkdir -p build/blocks
+	printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > build/blocks/.spiceinit
+	sed -e 's|$$PDK_ROOT|$(PDK_ROOT)|' -e 's|\.\./spice/|$(CURDIR)/spice/|' benches/ea_open.sp > build/blocks/ea_open.sp
+	cd build/blocks && ngspice -b ea_open.sp
 
 # Run the unit tests, then the whole sign-off on every configuration
 test: pytest signoff

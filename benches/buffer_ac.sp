@@ -1,5 +1,5 @@
 Lonchop buffer loop gain on the pass gate
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/lonchop_buf.sp
 .include ../spice/lonchop_pass.sp
 .param vdd=1.8

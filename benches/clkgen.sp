@@ -1,5 +1,5 @@
 clkgen: dead time, phase skew, supply current and CHOP_DIS hold
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/lonchop_clkgen.sp
 

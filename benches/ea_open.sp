@@ -1,5 +1,5 @@
 * lonchop_ea open-loop bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../spice/lonchop_ea.sp
 .temp 27
 .param vsup=1.8

@@ -35,9 +35,10 @@ XDUT vin 0 vout sense vref clk ibias atest mux_en sel1 sel0 chop_dis lonchop_cor
 VPROBE vout sense DC 0 AC {vac}
 IPROBE 0 vout DC 0 AC {iac}
 
-* off-chip load, 470 nF with ESR
+* off-chip load, 470 nF with ESR, and an ammeter for its current
 CLOAD vout vesr 470n
-RESR vesr 0 {esr}
+RESR vesr vcap {esr}
+VCAP vcap 0 0
 ILOAD vout 0 {iload}
 
 * tester on ATEST

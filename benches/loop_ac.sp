@@ -2,8 +2,18 @@ Lonchop loop gain by Tian's probe between VOUT and SENSE
 .include harness.inc
 .param iload=1e-3 esr=0.1 chop=0 chop_phase=0
 
-.save v(vout) i(VPROBE) v(xdut.eo) v(xdut.fb) v(vref)
+.save v(vout) v(vin) i(VPROBE) v(xdut.eo) v(xdut.fb) v(vref)
+.save @m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vdsat]
 .control
+* operating point: EO headroom and the output branch's PMOS saturation margins
+op
+let vout_v = v(vout)
+let eo_headroom_v = v(vin) - v(xdut.eo)
+let fold_a_margin_v = abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vdsat])
+let fold_b_margin_v = abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode_margin_v = abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vdsat])
+print vout_v eo_headroom_v fold_a_margin_v fold_b_margin_v cascode_margin_v
+
 * voltage injection
 alterparam vac=1
 alterparam iac=0
