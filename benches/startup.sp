@@ -1,6 +1,9 @@
 Lonchop start-up from a 10 us VIN ramp at 1 mA
 .include harness.inc
-.param iload=1e-3 vstart=0 ramp=10u clk_delay=0
+.param iload=0 vstart=0 ramp=10u clk_delay=0
+
+* 1 mA as a resistor, since an ideal sink would pull VOUT below ground while VIN is still low
+RLOAD vout 0 1.2k
 
 .save v(vout)
 .tran 1n 120u 0 2n

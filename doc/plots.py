@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Datasheet plots, drawn from the waveforms of a signoff run."""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def columns(path, count):
+    table = np.loadtxt(path, ndmin=2)
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
+
+
+def loop_gain(spec, out):
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    for load in ("0.0001", "0.001", "0.01"):
+        folder = spec / "loop_ac" / f"tt_chop_phase_0_esr_0.2_iload_{load}"
+        freq, (real, imag) = columns(folder / "loop.txt", 2)
+        loop = real + 1j * imag
+        label = f"{float(load) * 1e3:g} mA"
+        magnitude.semilogx(freq, 20 * np.log10(np.abs(loop)), label=label)
+        phase.semilogx(freq, np.degrees(np.unwrap(np.angle(loop))), label=label)
+    magnitude.axhline(0, color="grey", linewidth=0.5)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.legend()
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    figure.suptitle("Loop gain at tt, 200 mOhm ESR, schematic")
+    figure.tight_layout()
+    figure.savefig(out / "loop_gain.png", dpi=80)
+
+
+def startup(spec, out):
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        time, (vout,) = columns(spec / "startup" / corner / "startup.txt", 1)
+        axis.plot(time * 1e6, vout, label=corner)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.legend()
+    axis.set_title("Start-up from a 10 us VIN ramp at 1 mA, schematic")
+    figure.tight_layout()
+    figure.savefig(out / "startup.png", dpi=80)
+
+
+def main(argv):
+    spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/lonchop/spec"
+    print(f"drawing from {spec}")
+    loop_gain(spec, ROOT / "doc")
+    startup(Path(argv[2]) if len(argv) > 2 else spec, ROOT / "doc")
+    print("wrote doc/loop_gain.png and doc/startup.png")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,18 +1,73 @@
 # Lonchop
 
-Lonchop is a 1.2 V, 10 mA low-dropout regulator IP for a SKY130 power-management chip. It regulates VOUT to twice a 0.6 V reference from a 1.6 to 1.95 V input over -40 to 105 C. Its error amplifier is chopped at 10 MHz, with the modulator at the input pair's gates and a current-mode demodulator at the folding nodes, so its untrimmed output error holds under mismatch at 1.6 V. A production tester reaches the regulator through a 4:1 mux onto the ATEST pad.
+Lonchop is a 1.2 V, 10 mA low-dropout regulator IP for a SKY130 power-management chip. It regulates VOUT to twice a 0.6 V reference from a 1.6 to 1.95 V input over -40 to 105 C, into 470 nF with 20 to 200 mOhm of ESR. Its error amplifier is chopped at 10 MHz, with the modulator at the input pair's gates and a current-mode demodulator at the low-impedance folding nodes, so no switch sits on the amplifier's output and the untrimmed output error holds under mismatch at 1.6 V. A production tester reaches the regulator through a 4:1 mux onto the ATEST pad.
 
-The design is in progress. The circuits are first-cut transistor schematics, and every figure not yet met stands in `signoff/pending`.
+Every block is a first-cut transistor schematic on the SKY130 PDK. Nothing is laid out yet, the test controller and the Python model of error and noise are not built, and every figure not yet met stands in `signoff/pending`.
+
+```
+            +------------------------------ lonchop_ea -------------------------------+
+VREF --Rs-->| CH1 (gates) -> nfet_01v8_lvt pair -> folding nodes -> CH2 -> PMOS        |
+FB -------->| cascodes -> NMOS cascode mirror -> EO, loaded by R_EA to V_R            |
+            | V_R = VIN - V_SG of a pfet_01v8_lvt replica at the pass device's 1 mA   |
+            +--------------------------------------+----------------------------------+
+                                                   | EO
+                                      lonchop_buf (unity gain, rail to rail)
+                                                   | PG
+VIN --------------------------------- lonchop_pass (640 um pfet_01v8_lvt, L 0.35) --- VOUT
+                                                                                    |
+FB <------ lonchop_div (res_high_po, 1:1) <---- SENSE <-----------------------------+
+CLK -Rs-> lonchop_clkgen -> P1/P2 and complements to CH1 and CH2; CHOP_DIS holds P1
+IBIAS --> lonchop_bias -> constant-gm core for the EA, flat mirrors, bias test node BT
+VOUT ------------------------------- T-switch ---------+
+FB, PG, BT -> T-switches -> lonchop_buf (test) --------+-> series resistor -> clamps -> ATEST
+```
+
+## Blocks
+
+| Block | File | Content |
+|---|---|---|
+| Error amplifier | `spice/lonchop_ea.sp` | Input chopper, lvt pair in weak inversion, PMOS folding sources, current-mode demodulator, PMOS cascodes, NMOS cascode mirror, R_EA to the V_R replica |
+| Clock generator | `spice/lonchop_clkgen.sp` | Input gate, cross-coupled NORs with RC-delayed pull-ups for 1.2 to 2.4 ns of dead time, CHOP_DIS holds P1 |
+| Buffer | `spice/lonchop_buf.sp` | Two-stage Miller amplifier with complementary lvt input pairs, EN powers it down; used twice |
+| Pass device | `spice/lonchop_pass.sp` | 640 um pfet_01v8_lvt in 1 um fingers, and a leakage bleeder for ff_hot |
+| Divider | `spice/lonchop_div.sp` | Two strings of ten 2.85 x 70 um res_high_po segments |
+| Bias | `spice/lonchop_bias.sp` | Flat mirrors from the 1 uA input, constant-gm core with start-up, bias test node |
+| Test mux | `spice/lonchop_mux.sp` | Decoder, break-before-make drivers, T-switches shunted when off, series res_high_po, MOS clamps |
+| Core | `spice/lonchop_core.sp` | The blocks wired, with MUX_EN, SEL1, SEL0 and CHOP_DIS as pins until the controller exists |
+
+The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.rst`, and the design failures met so far are in `doc/notes/`.
+
+## Results
+
+Every figure below is from the schematic, in the whole `signoff run` of commit RUN_COMMIT, and is the worst over the tt, ss_cold and ff_hot corners that the row runs at. No figure comes from an extracted layout or from the model yet. The datasheet gives each corner.
+
+| Row | Condition | Figure | Limit | Status |
+|---|---|---|---|---|
+| Mean VOUT error | 1 mA, chopping, tt | 4.9 mV | 10 mV | met |
+| Mean VOUT error | 1 mA, chopping, every corner | 25.5 mV at ff_hot | 10 mV | open |
+| Untrimmed error | 1 mA, ss_cold, worst of 30 samples | 1.9 mV | 10 mV | met |
+| Dropout | 10 mA, every corner and temperature | 169 mV | 250 mV | met |
+| Phase margin | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 77.0 deg | 50 deg | met |
+| Unity-gain frequency | the same | 0.53 MHz | 1 MHz | met |
+| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 1.47 mVpp | 3 mVpp | met |
+| ATEST leakage | ff_hot, mux off, ATEST at either rail | 2.1e-6 mV | 1 mV | met |
+| Quiescent current | tt, no load, chopping, ground current | 73.6 uA | 100 uA | met |
+| Start-up settling | 10 us VIN ramp | 29.9 us (ss_cold), none at ff_hot | 100 us | open at ff_hot |
+| Buffer swing, low and high | pass gate as load | 0.049 V and 0.112 V | 0.25 V | met |
+| Buffer phase margin | 0.1 and 10 mA | 55.2 deg | 50 deg | met |
+| Spread, chopped and held | ss_cold, sigma of 30 | 0.81 and 1.97 mV | ratio above 1 | met (ratio 2.43) |
+| Noise, model agreement, controller rows | | not built | | open |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make regulation` | Runs the regulator's main bench at tt (`CORNER=ss_cold` for another corner) |
+| `make ea_open` | Runs the error amplifier's own open-loop bench by hand |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages and prints `signoff/pending`.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib) and prints `signoff/pending`. A whole `signoff run` takes about 20 minutes on 8 cores.
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the design machines. It judges every bench against the specification's limits in `signoff/lonchop.limits.toml`, which is a locked copy and is never edited. Only `SIGNOFF PASS`, the last line of a run, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. It runs the benches in `benches/` at the tt, ss_cold and ff_hot corners, with fixed-seed mismatch where a row asks for it, and judges every figure against the specification's limits in `signoff/lonchop.limits.toml`. That file is a locked copy and is never edited. Only `SIGNOFF PASS`, the last line of a run, is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
