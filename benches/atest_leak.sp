@@ -22,8 +22,7 @@ let vout_high = v(vout)
 let shift_low_mv = 1000*abs(op2.vout_low - op1.vout_open)
 let shift_high_mv = 1000*abs(vout_high - op1.vout_open)
 print shift_low_mv shift_high_mv
-* larger of the two, without max(), which takes one vector
-let shift_mv = (shift_low_mv + shift_high_mv + abs(shift_low_mv - shift_high_mv))/2
-print shift_mv
+echo "$&shift_low_mv $&shift_high_mv" > shifts.txt
+echo "shifts written"
 .endc
 .end

@@ -28,6 +28,21 @@ def read_columns(path, count):
     return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
 
 
+def read_values(path, count):
+    """The numbers on the one line of a file that a deck echoed."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    words = path.read_text().split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{path} holds something that is not a number: {' '.join(words)[:80]}") from None
+    if len(values) != count or not all(map(math.isfinite, values)):
+        raise MeasureError(f"{path} holds {len(values)} values, not {count} finite ones")
+    return values
+
+
 def phase_margin(freq, loop):
     """Unity-gain frequency and phase margin of a loop gain that is positive at DC for negative feedback."""
     magnitude = np.abs(loop)
@@ -56,6 +71,20 @@ def pole_frequency(freq, gain):
     k = below[0]
     share = (magnitude[k - 1] - edge) / (magnitude[k - 1] - magnitude[k])
     return math.exp(math.log(freq[k - 1]) + share * (math.log(freq[k]) - math.log(freq[k - 1])))
+
+
+def dropout_point(vin, vout, fall):
+    """Index of the first sweep point, from the top supply down, where VOUT has fallen by fall."""
+    if vin[0] < vin[-1]:
+        raise MeasureError("the sweep must start at the top supply and go down")
+    below = np.nonzero(vout < vout[0] - fall)[0]
+    if len(below) == 0:
+        raise MeasureError(f"VOUT never falls {fall * 1e3:g} mV within the sweep")
+    return below[0]
+
+
+def interpolate(points, k, share):
+    return points[k - 1] + share * (points[k] - points[k - 1])
 
 
 def settle_time(time, value, target, band):
@@ -99,7 +128,24 @@ def report_startup(folder):
     print(f"overshoot_mv = {overshoot(vout, 1.2) * 1e3:.4g}")
 
 
-REPORTS = {"loop": report_regulator_loop, "buffer_loop": report_buffer_loop, "startup": report_startup}
+def report_dropout(folder):
+    vin, (vout, gate, amplifier) = read_columns(folder / "dropout.txt", 3)
+    fall = 0.012
+    k = dropout_point(vin, vout, fall)
+    edge = vout[0] - fall
+    share = (vout[k - 1] - edge) / (vout[k - 1] - vout[k])
+    print(f"vin_drop = {interpolate(vin, k, share):.5g}")
+    print(f"pg_drop = {interpolate(gate, k, share):.5g}")
+    print(f"eo_drop = {interpolate(amplifier, k, share):.5g}")
+    print(f"dropout_mv = {(interpolate(vin, k, share) - edge) * 1e3:.5g}")
+
+
+def report_atest(folder):
+    low, high = read_values(folder / "shifts.txt", 2)
+    print(f"shift_mv = {max(abs(low), abs(high)):.4g}")
+
+
+REPORTS = {"loop": report_regulator_loop, "buffer_loop": report_buffer_loop, "startup": report_startup, "atest": report_atest, "dropout": report_dropout}
 
 
 def main(argv):

@@ -134,3 +134,50 @@ def test_main_fails_on_missing_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "loop"]) == 1
     assert measure.main(["measure.py", "nothing"]) == 2
+
+
+def test_atest_report_takes_the_larger_shift_in_either_order(tmp_path, capsys):
+    (tmp_path / "shifts.txt").write_text("2e-06 0.5\n")
+    measure.report_atest(tmp_path)
+    (tmp_path / "shifts.txt").write_text("0.5 2e-06\n")
+    measure.report_atest(tmp_path)
+    assert capsys.readouterr().out.split("\n")[:2] == ["shift_mv = 0.5", "shift_mv = 0.5"]
+
+
+def test_atest_report_refuses_bad_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.report_atest(tmp_path)
+    for text in ("0.5\n", "0.5 garbled\n", "0.5 nan\n", "0.5 0.1 0.2\n"):
+        (tmp_path / "shifts.txt").write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.report_atest(tmp_path)
+
+
+def sweep(knee):
+    vin = np.linspace(1.6, 1.1, 251)
+    vout = np.minimum(1.2, vin - knee) - 0.001 * (1.6 - vin)
+    return vin, vout
+
+
+@pytest.mark.parametrize("knee", [0.15, 0.3])
+def test_dropout_report(tmp_path, capsys, knee):
+    vin, vout = sweep(knee)
+    write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin - 1.3, vin, vin - 1.2))
+    measure.report_dropout(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # VOUT is 1.2 V less 0.4 mV at 1.6 V, so it has fallen 12 mV where VIN = 1.2 - 0.0124 + knee
+    vin_drop = 1.2 - 0.0004 - 0.012 + knee
+    assert float(printed["vin_drop"]) == pytest.approx(vin_drop, abs=0.002)
+    assert float(printed["dropout_mv"]) == pytest.approx(knee * 1e3, abs=2)
+    assert float(printed["pg_drop"]) == pytest.approx(vin_drop - 1.3, abs=0.002)
+    assert float(printed["eo_drop"]) == pytest.approx(vin_drop - 1.2, abs=0.002)
+
+
+def test_dropout_refuses_a_rising_sweep_and_no_fall(tmp_path):
+    vin, vout = sweep(0.2)
+    write(tmp_path / "dropout.txt", zip(vin[::-1], vout[::-1], vin, vin, vin, vin))
+    with pytest.raises(measure.MeasureError):
+        measure.report_dropout(tmp_path)
+    write(tmp_path / "dropout.txt", zip(vin, np.full_like(vin, 1.2), vin, vin, vin, vin))
+    with pytest.raises(measure.MeasureError):
+        measure.report_dropout(tmp_path)
