@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, against the specification and the locked limits. Each finding below was worked through a concrete failing case and the plan was fixed. The last column names the bench that covers the finding and the result that it printed on the first-cut schematic. A result marked "not run" has not been run yet.
+The plan was reviewed before any circuit existed, by reading and hand calculation, against the specification and the locked limits. Each finding below was worked through a concrete failing case and the plan was fixed. The last column names the bench that covers the finding and the result that it printed on the first-cut schematic, in the whole ``signoff run`` of commit 6ab65ed unless it names a ``signoff sim`` run. A result marked "not built yet" waits for the test controller.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - At ff_hot the pass device passes 51 uA at V_SG = 0.25 V while only 10 uA is drawn at no load, so VOUT rises.
      - blocking
      - The pass-gate top is budgeted from the minimum load at ff_hot, and the no-load case is run.
-     - ``loop_ac`` at ff_hot, at 0.1 mA and with the divider as the only load: the pass device leaks about 180 uA at ff_hot with its gate at VIN, more than the plan's 51 uA, so a leakage bleeder was added to ``lonchop_pass``. With it, ``loop_ac`` at ff_hot holds VOUT at 1.246 V at 0.1 mA, and with the divider as the only load VOUT rises to 1.270 V (static phase). The rise stands in ``signoff/pending`` and the datasheet.
+     - ``loop_ac`` at ff_hot, at 0.1 mA and with the divider as the only load: the pass device leaks about 180 uA at ff_hot with its gate at VIN, more than the plan's 51 uA, so a leakage bleeder was added to ``lonchop_pass``. With it, ``loop_ac`` at ff_hot holds VOUT at 1.246 V at 0.1 mA, and with the divider as the only load (``signoff sim`` of ``loop_ac`` at ff_hot, iload = 0) VOUT rises to 1.270 V in a static phase. The rise stands in ``signoff/pending`` and the datasheet.
    * - L2
      - Reading FB or PG straight into 1 MOhm and 50 pF adds a pole near 100 kHz and shifts VOUT by 36 mV.
      - major
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
 Budget figures
 --------------
 
-The review's budget figures against what the benches print on the first-cut schematic, in the same whole ``signoff run`` as the table above.
+The review's budget figures against what the benches print on the first-cut schematic, in the whole ``signoff run`` of commit 6ab65ed.
 
 .. list-table::
    :header-rows: 1

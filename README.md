@@ -39,7 +39,7 @@ The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.
 
 ## Results
 
-Every figure below is from the schematic, in the whole `signoff run` of commit RUN_COMMIT, and is the worst over the tt, ss_cold and ff_hot corners that the row runs at. No figure comes from an extracted layout or from the model yet. The datasheet gives each corner.
+Every figure below is from the schematic, in the whole `signoff run` of commit 6ab65ed, and is the worst over the tt, ss_cold and ff_hot corners that the row runs at. No figure comes from an extracted layout or from the model yet. The datasheet gives each corner.
 
 | Row | Condition | Figure | Limit | Status |
 |---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 Lonchop is a 1.2 V, 10 mA low-dropout regulator for a SKY130 power-management chip. A pfet_01v8_lvt pass device of 640 um (L = 0.35 um) is driven by a unity-gain buffer from a chopped folded-cascode error amplifier. The amplifier's gain is set by a res_high_po load R_EA from its output to V_R, the source-gate voltage of a replica of the pass device at its 1 mA density, and its tail current comes from a constant-gm core, so the gain is close to a ratio of like resistors (about 77 at tt). The loop is output-pole dominant on the external 470 nF capacitor.
 
-Every figure on this page comes from the schematic (no layout exists yet), in the whole `signoff run` of commit RUN_COMMIT unless a row names another run. None comes from an extracted layout or from the model, which is not built yet.
+Every figure on this page comes from the schematic (no layout exists yet), in the whole `signoff run` of commit 6ab65ed unless a row names another run. None comes from an extracted layout or from the model, which is not built yet.
 
 ## Pins
 
