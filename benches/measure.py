@@ -43,6 +43,15 @@ def read_values(path, count):
     return values
 
 
+def interpolate(points, k, share):
+    """The value a share of the way from point k - 1 to point k."""
+    return points[k - 1] + share * (points[k] - points[k - 1])
+
+
+def log_interpolate(freq, k, share):
+    return math.exp(interpolate(np.log(freq), k, share))
+
+
 def phase_margin(freq, loop):
     """Unity-gain frequency and phase margin of a loop gain that is positive at DC for negative feedback."""
     magnitude = np.abs(loop)
@@ -56,9 +65,7 @@ def phase_margin(freq, loop):
     if abs(phase[0]) > 45:
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} deg, so the feedback is not negative at DC")
     share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
-    crossing = math.exp(math.log(freq[k - 1]) + share * (math.log(freq[k]) - math.log(freq[k - 1])))
-    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return crossing, 180.0 + phase_at
+    return log_interpolate(freq, k, share), 180.0 + interpolate(phase, k, share)
 
 
 def pole_frequency(freq, gain):
@@ -70,7 +77,7 @@ def pole_frequency(freq, gain):
         raise MeasureError("the transfer does not fall 3 dB within the sweep")
     k = below[0]
     share = (magnitude[k - 1] - edge) / (magnitude[k - 1] - magnitude[k])
-    return math.exp(math.log(freq[k - 1]) + share * (math.log(freq[k]) - math.log(freq[k - 1])))
+    return log_interpolate(freq, k, share)
 
 
 def dropout_point(vin, vout, fall):
@@ -81,10 +88,6 @@ def dropout_point(vin, vout, fall):
     if len(below) == 0:
         raise MeasureError(f"VOUT never falls {fall * 1e3:g} mV within the sweep")
     return below[0]
-
-
-def interpolate(points, k, share):
-    return points[k - 1] + share * (points[k] - points[k - 1])
 
 
 def settle_time(time, value, target, band):

@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import importlib.util
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -10,11 +12,10 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def columns(path, count):
-    table = np.loadtxt(path, ndmin=2)
-    return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
+SPEC = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
+measure = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(measure)
+columns = measure.read_columns
 
 
 def loop_gain(spec, out):
