@@ -1,28 +1,50 @@
 Lonchop VOUT shift from ATEST at either rail, mux off
 .include harness.inc
-.param iload=0.1e-3 chop=0 atest_drive=0 atest_level=0
+.include core_detached.inc
+.include branch.inc
+.param iload=0.1e-3 chop=0 atest_level=0
 
-* ATEST forced by the tester through 10 Ohm when atest_drive is set
+* tester forcing ATEST through 10 Ohm
 VATEST atestf 0 {atest_level*vdd}
-RATEST atestf atest {10/max(atest_drive,1e-9)}
+RATEST atestf atest 10
 
-.save v(vout)
+* reference regulator, its mux detached from VOUT and FB and its ATEST open
+RREFD vrefs vrefd 10k
+IBIASD vin ibiasd 1u
+XREF vin 0 voutd voutd vrefd clk ibiasd atestd mux_en sel1 sel0 chop_dis lonchop_core_detached
+ILOADD voutd 0 {iload}
+
+.save v(vout) v(voutd) v(vin) v(xdut.eo)
 .control
-op
-let vout_open = v(vout)
-alterparam atest_drive=1
-alterparam atest_level=0
-reset
-op
-let vout_low = v(vout)
-alterparam atest_level=1
-reset
-op
-let vout_high = v(vout)
-let shift_low_mv = 1000*abs(op2.vout_low - op1.vout_open)
-let shift_high_mv = 1000*abs(vout_high - op1.vout_open)
-print shift_low_mv shift_high_mv
-echo "$&shift_low_mv $&shift_high_mv" > shifts.txt
+set shifts = ""
+let worst_error_mv = 0
+let worst_margin_mv = 1e6
+foreach phase 0 1
+  foreach level 0 1
+    echo "atest_leak: static phase $phase, ATEST at $level times VIN"
+    alterparam chop_phase=$phase
+    alterparam atest_level=$level
+    reset
+    op
+    let fold_a = abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vdsat])
+    let fold_b = abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode = abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vdsat])
+    let ncascode = @m.xdut.xea.xmncb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xea.xmncb.msky130_fd_pr__nfet_01v8[vdsat]
+    let nmirror = @m.xdut.xea.xmnb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xea.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
+    let branch_margin_mv = 1000*min(min(min(fold_a, fold_b), min(cascode, ncascode)), nmirror)
+    let shift = 1000*(v(vout) - v(voutd))
+    set shifts = "$shifts $&shift"
+    let worst_error_mv = max(worst_error_mv, 1000*abs(v(vout) - 1.2))
+    let worst_margin_mv = min(worst_margin_mv, branch_margin_mv)
+    print v(vout) v(voutd) v(xdut.eo)
+  end
+end
+
+* regulation and saturation at the worst point
+let vout_error_mv = worst_error_mv
+let branch_margin_mv = worst_margin_mv
+print vout_error_mv branch_margin_mv
+echo "$shifts" > shifts.txt
 echo "shifts written"
 .endc
 .end

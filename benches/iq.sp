@@ -1,19 +1,32 @@
 Lonchop quiescent current at no load with chopping
 .include harness.inc
+.include branch.inc
 .param iload=0
 
-.save i(VIN) i(VCAP) v(vout)
-.tran 0.5n 5u 0 1n
+.save i(VIN) i(VCAP) v(vout) v(vin) v(xdut.eo)
+.control
+* static phase 0 operating point, the transient's start
+op
+let fold_a = abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vdsat])
+let fold_b = abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode = abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vdsat])
+let ncascode = @m.xdut.xea.xmncb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xea.xmncb.msky130_fd_pr__nfet_01v8[vdsat]
+let nmirror = @m.xdut.xea.xmnb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xea.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
+let branch_margin_mv = 1000*min(min(min(fold_a, fold_b), min(cascode, ncascode)), nmirror)
+let eo_headroom_v = v(vin) - v(xdut.eo)
+print eo_headroom_v branch_margin_mv
 
-* ground current over whole clock periods
-* At no load the loop settles over milliseconds, so VOUT still drifts in this window and part of the VIN
-* current charges the output capacitor. That part is output current and is taken out. VIN also feeds the
-* 1 uA bias, so the bias is counted.
-.meas tran ivin avg i(VIN) from=1.95u to=4.95u
-.meas tran icap avg i(VCAP) from=1.95u to=4.95u
-.meas tran vin_current_ua param='-ivin*1e6'
-.meas tran cap_current_ua param='icap*1e6'
-.meas tran iq_ua param='(-ivin-icap)*1e6'
-.meas tran vout_start find v(vout) at=1.95u
-.meas tran vout_end find v(vout) at=4.95u
+* VIN current over whole clock periods; VIN also feeds the 1 uA bias
+tran 0.5n 5u 0 1n
+meas tran ivin avg i(VIN) from=1.95u to=4.95u
+meas tran icap avg i(VCAP) from=1.95u to=4.95u
+meas tran vout_start avg v(vout) from=1.95u to=2.05u
+meas tran vout_end avg v(vout) from=4.85u to=4.95u
+let iq_ua = -ivin*1e6
+let cap_current_ua = icap*1e6
+let cap_current_abs_ua = abs(cap_current_ua)
+let vout_slope_mv_per_ms = (vout_end - vout_start)/2.9e-6
+let vout_error_mv = 1000*abs(vout_end - 1.2)
+print iq_ua cap_current_ua cap_current_abs_ua vout_slope_mv_per_ms vout_error_mv
+.endc
 .end

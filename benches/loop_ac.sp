@@ -3,16 +3,19 @@ Lonchop loop gain by Tian's probe between VOUT and SENSE
 .param iload=1e-3 esr=0.1 chop=0 chop_phase=0
 
 .save v(vout) v(vin) i(VPROBE) v(xdut.eo) v(xdut.fb) v(vref)
-.save @m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vdsat]
+.include branch.inc
 .control
-* operating point: EO headroom and the output branch's PMOS saturation margins
+* operating point: regulation, EO headroom and the output branch's saturation margins
 op
-let vout_v = v(vout)
+let vout_error_mv = 1000*abs(v(vout) - 1.2)
 let eo_headroom_v = v(vin) - v(xdut.eo)
-let fold_a_margin_v = abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vdsat])
-let fold_b_margin_v = abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vdsat])
-let cascode_margin_v = abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vdsat])
-print vout_v eo_headroom_v fold_a_margin_v fold_b_margin_v cascode_margin_v
+let fold_a = abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vdsat])
+let fold_b = abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode = abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vdsat])
+let ncascode = @m.xdut.xea.xmncb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xea.xmncb.msky130_fd_pr__nfet_01v8[vdsat]
+let nmirror = @m.xdut.xea.xmnb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xea.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
+let branch_margin_mv = 1000*min(min(min(fold_a, fold_b), min(cascode, ncascode)), nmirror)
+print vout_error_mv eo_headroom_v branch_margin_mv
 
 * voltage injection
 alterparam vac=1

@@ -131,21 +131,42 @@ def report_startup(folder):
     print(f"overshoot_mv = {overshoot(vout, 1.2) * 1e3:.4g}")
 
 
-def report_dropout(folder):
-    vin, (vout, gate, amplifier) = read_columns(folder / "dropout.txt", 3)
-    fall = 0.012
+def dropout_at(vin, vout, fall):
+    """VIN at which VOUT has fallen by fall from its value at the first, highest supply, and VIN - VOUT there."""
     k = dropout_point(vin, vout, fall)
     edge = vout[0] - fall
     share = (vout[k - 1] - edge) / (vout[k - 1] - vout[k])
-    print(f"vin_drop = {interpolate(vin, k, share):.5g}")
+    vin_drop = interpolate(vin, k, share)
+    return vin_drop, share, k, vin_drop - edge
+
+
+def report_dropout(folder):
+    """Dropout from the static sweep and from the chopped points; the row takes the larger."""
+    fall = 0.012
+    vin, (vout, gate, amplifier) = read_columns(folder / "dropout.txt", 3)
+    vin_drop, share, k, static = dropout_at(vin, vout, fall)
+    print(f"vin_drop = {vin_drop:.5g}")
     print(f"pg_drop = {interpolate(gate, k, share):.5g}")
     print(f"eo_drop = {interpolate(amplifier, k, share):.5g}")
-    print(f"dropout_mv = {(interpolate(vin, k, share) - edge) * 1e3:.5g}")
+    print(f"dropout_static_mv = {static * 1e3:.5g}")
+    points = np.array(read_values(folder / "chopped.txt", 12)).reshape(6, 2)
+    reference, rest = points[:1], points[1:][np.argsort(-points[1:, 0], kind="stable")]
+    if np.any(rest[:, 0] >= reference[0, 0]):
+        raise MeasureError("the first chopped point must be at the highest supply")
+    points = np.vstack([reference, rest])
+    _, _, _, chopped = dropout_at(points[:, 0], points[:, 1], fall)
+    print(f"dropout_chopped_mv = {chopped * 1e3:.5g}")
+    print(f"dropout_mv = {max(static, chopped) * 1e3:.5g}")
 
 
 def report_atest(folder):
-    low, high = read_values(folder / "shifts.txt", 2)
-    print(f"shift_mv = {max(abs(low), abs(high)):.4g}")
+    """Worst VOUT shift from the detached reference, ATEST low then high, in static phase 0 then 1."""
+    low0, high0, low1, high1 = read_values(folder / "shifts.txt", 4)
+    low = max(abs(low0), abs(low1))
+    high = max(abs(high0), abs(high1))
+    print(f"shift_low_mv = {low:.4g}")
+    print(f"shift_high_mv = {high:.4g}")
+    print(f"shift_mv = {max(low, high):.4g}")
 
 
 REPORTS = {"loop": report_regulator_loop, "buffer_loop": report_buffer_loop, "startup": report_startup, "atest": report_atest, "dropout": report_dropout}

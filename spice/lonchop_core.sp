@@ -33,4 +33,9 @@ CWPG PG VSS 150f
 CWFB FB VSS 30f
 CWREF VREF VSS 30f
 CWEO EO VSS 10f
+* each clock phase runs about 150 um from the clock generator to both choppers
+CWP1 P1 VSS 30f
+CWP1B P1B VSS 30f
+CWP2 P2 VSS 30f
+CWP2B P2B VSS 30f
 .ends lonchop_core

@@ -136,18 +136,29 @@ def test_main_fails_on_missing_input(tmp_path, monkeypatch):
     assert measure.main(["measure.py", "nothing"]) == 2
 
 
-def test_atest_report_takes_the_larger_shift_in_either_order(tmp_path, capsys):
-    (tmp_path / "shifts.txt").write_text("2e-06 0.5\n")
+def printed_values(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("values, low, high", [
+    ("2e-06 -0.5 1e-06 0.3", 2e-06, 0.5),
+    ("-0.5 2e-06 0.3 1e-06", 0.5, 2e-06),
+    ("1e-06 0.3 2e-06 -0.5", 2e-06, 0.5),
+    ("0.3 1e-06 -0.5 2e-06", 0.5, 2e-06),
+])
+def test_atest_report_takes_the_larger_shift_in_either_order(tmp_path, capsys, values, low, high):
+    (tmp_path / "shifts.txt").write_text(values + "\n")
     measure.report_atest(tmp_path)
-    (tmp_path / "shifts.txt").write_text("0.5 2e-06\n")
-    measure.report_atest(tmp_path)
-    assert capsys.readouterr().out.split("\n")[:2] == ["shift_mv = 0.5", "shift_mv = 0.5"]
+    printed = printed_values(capsys)
+    assert float(printed["shift_low_mv"]) == pytest.approx(low)
+    assert float(printed["shift_high_mv"]) == pytest.approx(high)
+    assert float(printed["shift_mv"]) == pytest.approx(0.5)
 
 
 def test_atest_report_refuses_bad_input(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.report_atest(tmp_path)
-    for text in ("0.5\n", "0.5 garbled\n", "0.5 nan\n", "0.5 0.1 0.2\n"):
+    for text in ("0.5 0.1\n", "0.5 0.1 0.2 garbled\n", "0.5 0.1 0.2 nan\n", "0.5 0.1 0.2 0.3 0.4\n"):
         (tmp_path / "shifts.txt").write_text(text)
         with pytest.raises(measure.MeasureError):
             measure.report_atest(tmp_path)
@@ -159,25 +170,60 @@ def sweep(knee):
     return vin, vout
 
 
+def chopped_points(knee, order=slice(None)):
+    vin = np.array([1.6, 1.2 + knee + 0.05, 1.2 + knee + 0.02, 1.2 + knee, 1.2 + knee - 0.02, 1.2 + knee - 0.05])[order]
+    vout = np.minimum(1.2, vin - knee) - 0.001 * (1.6 - vin)
+    return " ".join(f"{value:.9e}" for pair in zip(vin, vout) for value in pair) + "\n"
+
+
 @pytest.mark.parametrize("knee", [0.15, 0.3])
 def test_dropout_report(tmp_path, capsys, knee):
     vin, vout = sweep(knee)
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin - 1.3, vin, vin - 1.2))
+    (tmp_path / "chopped.txt").write_text(chopped_points(knee - 0.05))
     measure.report_dropout(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = printed_values(capsys)
     # VOUT is 1.2 V less 0.4 mV at 1.6 V, so it has fallen 12 mV where VIN = 1.2 - 0.0124 + knee
     vin_drop = 1.2 - 0.0004 - 0.012 + knee
     assert float(printed["vin_drop"]) == pytest.approx(vin_drop, abs=0.002)
-    assert float(printed["dropout_mv"]) == pytest.approx(knee * 1e3, abs=2)
+    assert float(printed["dropout_static_mv"]) == pytest.approx(knee * 1e3, abs=2)
     assert float(printed["pg_drop"]) == pytest.approx(vin_drop - 1.3, abs=0.002)
     assert float(printed["eo_drop"]) == pytest.approx(vin_drop - 1.2, abs=0.002)
+    assert float(printed["dropout_chopped_mv"]) == pytest.approx((knee - 0.05) * 1e3, abs=2)
+    assert float(printed["dropout_mv"]) == pytest.approx(knee * 1e3, abs=2)
+
+
+@pytest.mark.parametrize("order", [slice(None), [0, 5, 3, 1, 4, 2]])
+def test_dropout_takes_the_chopped_figure_when_larger(tmp_path, capsys, order):
+    vin, vout = sweep(0.15)
+    write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
+    (tmp_path / "chopped.txt").write_text(chopped_points(0.22, order))
+    measure.report_dropout(tmp_path)
+    printed = printed_values(capsys)
+    assert float(printed["dropout_static_mv"]) == pytest.approx(150, abs=2)
+    assert float(printed["dropout_chopped_mv"]) == pytest.approx(220, abs=2)
+    assert float(printed["dropout_mv"]) == pytest.approx(220, abs=2)
 
 
 def test_dropout_refuses_a_rising_sweep_and_no_fall(tmp_path):
     vin, vout = sweep(0.2)
+    (tmp_path / "chopped.txt").write_text(chopped_points(0.2))
     write(tmp_path / "dropout.txt", zip(vin[::-1], vout[::-1], vin, vin, vin, vin))
     with pytest.raises(measure.MeasureError):
         measure.report_dropout(tmp_path)
     write(tmp_path / "dropout.txt", zip(vin, np.full_like(vin, 1.2), vin, vin, vin, vin))
     with pytest.raises(measure.MeasureError):
         measure.report_dropout(tmp_path)
+
+
+def test_dropout_refuses_missing_or_garbled_chopped_points(tmp_path):
+    vin, vout = sweep(0.2)
+    write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
+    with pytest.raises(measure.MeasureError):
+        measure.report_dropout(tmp_path)
+    flat = " ".join(f"{vin} 1.2" for vin in (1.6, 1.45, 1.42, 1.4, 1.38, 1.35)) + "\n"
+    high = " ".join(f"{vin} 1.2" for vin in (1.5, 1.6, 1.42, 1.4, 1.38, 1.35)) + "\n"
+    for text in ("1.6 1.2 1.4 1.19\n", chopped_points(0.2).replace("e", "x", 1), flat, high):
+        (tmp_path / "chopped.txt").write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.report_dropout(tmp_path)
