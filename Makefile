@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: regulation ea_open test pytest signoff
+.PHONY: regulation ea_open crossings test pytest signoff
 
 # Run the regulator's main bench at one corner
 regulation:
@@ -14,6 +14,13 @@ ea_open:
 	printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > build/blocks/.spiceinit
 	sed -e 's|$$PDK_ROOT|$(PDK_ROOT)|' -e 's|\.\./spice/|$(CURDIR)/spice/|' benches/ea_open.sp > build/blocks/ea_open.sp
 	cd build/blocks && ngspice -b ea_open.sp
+
+# Run each block's shortest bench once at the corner crossings, outside CI
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,ff_hot_res_high,ss_cold_res_low
+CROSSING_BENCHES := headroom regulation startup buffer_dc buffer_ac tbuf_ac atest_leak clkgen
+crossings:
+	mkdir -p build
+	signoff sim signoff/crossings/lonchop.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
 
 # Run the unit tests, then the whole sign-off on every configuration
 test: pytest signoff
