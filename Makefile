@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: regulation ea_open test pytest signoff
+.PHONY: regulation ea_open layout layout_png test pytest signoff
 
 # Run the regulator's main bench at one corner
 regulation:
@@ -15,11 +15,23 @@ ea_open:
 	sed -e 's|$$PDK_ROOT|$(PDK_ROOT)|' -e 's|\.\./spice/|$(CURDIR)/spice/|' benches/ea_open.sp > build/blocks/ea_open.sp
 	cd build/blocks && ngspice -b ea_open.sp
 
+# Draw the error amplifier's layout. Magic exits with 0 after a script error,
+# so the old GDS is removed first and the new one looked for afterwards.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/lonchop_ea.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lonchop_ea.tcl < /dev/null | grep -v '^Diagnostic'
+	test -s build/layout/lonchop_ea.gds
+
+# Redraw the layout snapshot in doc/
+layout_png: layout
+	klayout -zz -r layout/snapshot.py
+
 # Run the unit tests, then the whole sign-off on every configuration
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -v tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done

@@ -81,11 +81,4 @@ XREA5 RE5 IREP VSS sky130_fd_pr__res_high_po w=0.35 l=60
 * two fingers of the pass device's 1 um at its 1 mA density
 XMREP IREP IREP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.290 as=0.580 pd=2.580 ps=5.160
 
-* wire load estimate
-CWDA DA VSS 10f
-CWDB DB VSS 10f
-CWSA SA VSS 5f
-CWSB SB VSS 5f
-CWEO EO VSS 5f
-
 .ends lonchop_ea

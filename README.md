@@ -2,7 +2,7 @@
 
 Lonchop is a 1.2 V, 10 mA low-dropout regulator IP for a SKY130 power-management chip. It regulates VOUT to twice a 0.6 V reference from a 1.6 to 1.95 V input over -40 to 105 C, into 470 nF with 20 to 200 mOhm of ESR. Its error amplifier is chopped at 10 MHz, with the modulator at the input pair's gates and a current-mode demodulator at the low-impedance folding nodes, so no switch sits on the amplifier's output and the untrimmed output error holds under mismatch at 1.6 V. A production tester reaches the regulator through a 4:1 mux onto the ATEST pad.
 
-Every block is a first-cut transistor schematic on the SKY130 PDK. Nothing is laid out yet, the test controller and the Python model of error and noise are not built, and every figure not yet met stands in `signoff/pending`.
+Every block is a first-cut transistor schematic on the SKY130 PDK. Only the error amplifier is laid out, the test controller and the Python model of error and noise are not built, and every figure not yet met stands in `signoff/pending`.
 
 ```
             +------------------------------ lonchop_ea -------------------------------+
@@ -64,9 +64,30 @@ Every figure below is from the schematic, in the whole `signoff run` of commit 6
 |---|---|
 | `make regulation` | Runs the regulator's main bench at tt (`CORNER=ss_cold` for another corner) |
 | `make ea_open` | Runs the error amplifier's own open-loop bench by hand |
+| `make layout` | Draws the error amplifier's layout into `build/layout/lonchop_ea.gds` |
+| `make layout_png` | Redraws `doc/lonchop_ea_layout.png` from that GDS |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib) and prints `signoff/pending`. A whole `signoff run` takes about 20 minutes on 8 cores.
+
+## Layout
+
+The error amplifier's layout is drawn by `layout/lonchop_ea.tcl`, a Magic script that places the kit's device generators in rows, joins each row's columns and gates to metal 2 straps, and joins the rows with vertical metal 3 trunks. Each group of devices is one short `row` or `resistor` call, so you can follow a change to `spice/lonchop_ea.sp` by editing its nets, fingers or segment count.
+
+The NMOS devices and the resistors sit in one VSS guard ring, and the PMOS devices in one VIN ring over a single n-well, with tap strips between the tall rows. The input pair is drawn in two cross-coupled rows of 14 fingers (ABBA over BAAB) with VSS dummies, and the folding sources and bias units as two-finger units, A B A P B A B over B A B P A B A, with VIN dummies. Both choppers are mirrored about the pair's axis. Some devices are drawn in narrower fingers than the schematic gives, with the same total width: the tail mirror (5 um), the mirror's bottom devices (2 um) and the PMOS cascodes (6 um).
+
+The estimated wire loads are removed from the schematic, because the extracted netlist carries the real ones. Its wiring on the folding nodes DA and DB is about 68 fF each, against the 10 fF that was estimated, and most of it lies beside the folding sources' gates.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout and Magic's full rules | no violation |
+| LVS | 47 devices and 13 ports match |
+| Extraction | 709.8 fF of wiring |
+| Area | 7418 um^2 |
+
+You can run the checks with `make layout` and then `signoff run signoff/lonchop_ea.toml --only drc,lvs,pex`, and write the extracted netlist to `build/extracted/lonchop_ea.spice` with `signoff extract signoff/lonchop_ea.toml lonchop_ea`. The amplifier's gain bench (`ea_gain`) is not written yet, and `signoff/lonchop.toml` still simulates the schematic.
+
+![Error amplifier layout](doc/lonchop_ea_layout.png)
 
 ## Sign-off
 
