@@ -26,11 +26,11 @@ foreach phase 0 1
     alterparam atest_level=$level
     reset
     op
-    let fold_a = abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfa0.msky130_fd_pr__pfet_01v8[vdsat])
-    let fold_b = abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmfb0.msky130_fd_pr__pfet_01v8[vdsat])
-    let cascode = abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xea.xmcb.msky130_fd_pr__pfet_01v8[vdsat])
-    let ncascode = @m.xdut.xea.xmncb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xea.xmncb.msky130_fd_pr__nfet_01v8[vdsat]
-    let nmirror = @m.xdut.xea.xmnb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xea.xmnb.msky130_fd_pr__nfet_01v8[vdsat]
+    let fold_a = abs(@m.xpfa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpfa.msky130_fd_pr__pfet_01v8[vdsat])
+    let fold_b = abs(@m.xpfb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpfb.msky130_fd_pr__pfet_01v8[vdsat])
+    let cascode = abs(@m.xpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpc.msky130_fd_pr__pfet_01v8[vdsat])
+    let ncascode = @m.xpn.msky130_fd_pr__nfet_01v8[vds] - @m.xpn.msky130_fd_pr__nfet_01v8[vdsat]
+    let nmirror = @m.xpm.msky130_fd_pr__nfet_01v8[vds] - @m.xpm.msky130_fd_pr__nfet_01v8[vdsat]
     let branch_margin_mv = 1000*min(min(min(fold_a, fold_b), min(cascode, ncascode)), nmirror)
     let shift = 1000*(v(vout) - v(voutd))
     set shifts = "$shifts $&shift"
