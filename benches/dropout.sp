@@ -12,21 +12,22 @@ let edge = v(vout)[0] - 0.012
 meas dc vin_edge when v(vout)=$&edge fall=1
 set vin_static = "$&vin_edge"
 
-* chopping, at 1.6 V and at five supplies about the static dropout point
+* chopping, at 1.6 V and at four supplies about the static dropout point
 set points = ""
-foreach offset 1 0.06 0.03 0.01 -0.01 -0.03
+foreach offset 1 0.03 0.015 0 -0.015
   if $offset = 1
     let vin_point = 1.6
   else
     let vin_point = $vin_static + $offset
   end
-  echo "dropout: chopping at VIN = $&vin_point"
+  set vin_now = "$&vin_point"
+  echo "dropout: chopping at VIN = $vin_now"
   alterparam vdd=$&vin_point
   alterparam chop=1
   reset
-  tran 0.5n 8u 0 1n
-  meas tran vout_chopped avg v(vout) from=5.95u to=7.95u
-  set points = "$points $&vin_point $&vout_chopped"
+  tran 0.5n 6u 0 1n
+  meas tran vout_chopped avg v(vout) from=3.95u to=5.95u
+  set points = "$points $vin_now $&vout_chopped"
 end
 echo "$points" > chopped.txt
 echo "dropout: chopped points written"

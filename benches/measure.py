@@ -140,6 +140,14 @@ def dropout_at(vin, vout, fall):
     return vin_drop, share, k, vin_drop - edge
 
 
+def chopped_curve(vin, vout, points_vin, points_vout):
+    """The static sweep moved by the chopped points' offsets from it, interpolated in VIN."""
+    ascending = np.argsort(points_vin)
+    static_at = np.interp(points_vin, vin[::-1], vout[::-1])
+    offset = (points_vout - static_at)[ascending]
+    return vout + np.interp(vin, points_vin[ascending], offset)
+
+
 def report_dropout(folder):
     """Dropout from the static sweep and from the chopped points; the row takes the larger."""
     fall = 0.012
@@ -149,12 +157,11 @@ def report_dropout(folder):
     print(f"pg_drop = {interpolate(gate, k, share):.5g}")
     print(f"eo_drop = {interpolate(amplifier, k, share):.5g}")
     print(f"dropout_static_mv = {static * 1e3:.5g}")
-    points = np.array(read_values(folder / "chopped.txt", 12)).reshape(6, 2)
-    reference, rest = points[:1], points[1:][np.argsort(-points[1:, 0], kind="stable")]
-    if np.any(rest[:, 0] >= reference[0, 0]):
-        raise MeasureError("the first chopped point must be at the highest supply")
-    points = np.vstack([reference, rest])
-    _, _, _, chopped = dropout_at(points[:, 0], points[:, 1], fall)
+    points = np.array(read_values(folder / "chopped.txt", 10)).reshape(5, 2)
+    if points[0, 0] < np.max(points[1:, 0]) or not vin[-1] <= np.min(points[:, 0]) <= np.max(points[:, 0]) <= vin[0]:
+        raise MeasureError("the chopped points must start at the highest supply and lie within the static sweep")
+    chopped = chopped_curve(vin, vout, points[:, 0], points[:, 1])
+    _, _, _, chopped = dropout_at(vin, chopped, fall)
     print(f"dropout_chopped_mv = {chopped * 1e3:.5g}")
     print(f"dropout_mv = {max(static, chopped) * 1e3:.5g}")
 

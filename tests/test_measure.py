@@ -170,9 +170,10 @@ def sweep(knee):
     return vin, vout
 
 
-def chopped_points(knee, order=slice(None)):
-    vin = np.array([1.6, 1.2 + knee + 0.05, 1.2 + knee + 0.02, 1.2 + knee, 1.2 + knee - 0.02, 1.2 + knee - 0.05])[order]
-    vout = np.minimum(1.2, vin - knee) - 0.001 * (1.6 - vin)
+def chopped_points(knee, sag, order=slice(None)):
+    """Points of the sweep's curve less a sag proportional to the supply's fall from 1.6 V."""
+    vin = np.array([1.6, 1.2 + knee + 0.03, 1.2 + knee + 0.015, 1.2 + knee, 1.2 + knee - 0.015])[order]
+    vout = np.minimum(1.2, vin - knee) - 0.001 * (1.6 - vin) - sag * (1.6 - vin)
     return " ".join(f"{value:.9e}" for pair in zip(vin, vout) for value in pair) + "\n"
 
 
@@ -180,7 +181,7 @@ def chopped_points(knee, order=slice(None)):
 def test_dropout_report(tmp_path, capsys, knee):
     vin, vout = sweep(knee)
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin - 1.3, vin, vin - 1.2))
-    (tmp_path / "chopped.txt").write_text(chopped_points(knee - 0.05))
+    (tmp_path / "chopped.txt").write_text(chopped_points(knee, 0))
     measure.report_dropout(tmp_path)
     printed = printed_values(capsys)
     # VOUT is 1.2 V less 0.4 mV at 1.6 V, so it has fallen 12 mV where VIN = 1.2 - 0.0124 + knee
@@ -189,25 +190,36 @@ def test_dropout_report(tmp_path, capsys, knee):
     assert float(printed["dropout_static_mv"]) == pytest.approx(knee * 1e3, abs=2)
     assert float(printed["pg_drop"]) == pytest.approx(vin_drop - 1.3, abs=0.002)
     assert float(printed["eo_drop"]) == pytest.approx(vin_drop - 1.2, abs=0.002)
-    assert float(printed["dropout_chopped_mv"]) == pytest.approx((knee - 0.05) * 1e3, abs=2)
+    assert float(printed["dropout_chopped_mv"]) == pytest.approx(knee * 1e3, abs=2)
     assert float(printed["dropout_mv"]) == pytest.approx(knee * 1e3, abs=2)
 
 
-@pytest.mark.parametrize("order", [slice(None), [0, 5, 3, 1, 4, 2]])
+@pytest.mark.parametrize("order", [slice(None), [0, 4, 2, 1, 3]])
 def test_dropout_takes_the_chopped_figure_when_larger(tmp_path, capsys, order):
     vin, vout = sweep(0.15)
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
-    (tmp_path / "chopped.txt").write_text(chopped_points(0.22, order))
+    (tmp_path / "chopped.txt").write_text(chopped_points(0.15, 0.05, order))
     measure.report_dropout(tmp_path)
     printed = printed_values(capsys)
+    # With the sag, VOUT has fallen 12 mV from its 1.2 V at 1.6 V where 0.051 (1.6 - VIN) = 0.012
     assert float(printed["dropout_static_mv"]) == pytest.approx(150, abs=2)
-    assert float(printed["dropout_chopped_mv"]) == pytest.approx(220, abs=2)
-    assert float(printed["dropout_mv"]) == pytest.approx(220, abs=2)
+    assert float(printed["dropout_chopped_mv"]) == pytest.approx((1.6 - 0.012 / 0.051 - 1.188) * 1e3, abs=2)
+    assert float(printed["dropout_mv"]) == pytest.approx(float(printed["dropout_chopped_mv"]))
+
+
+def test_dropout_takes_the_static_figure_when_larger(tmp_path, capsys):
+    vin, vout = sweep(0.2)
+    write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
+    (tmp_path / "chopped.txt").write_text(chopped_points(0.2, -0.02))
+    measure.report_dropout(tmp_path)
+    printed = printed_values(capsys)
+    assert float(printed["dropout_chopped_mv"]) < float(printed["dropout_static_mv"]) - 3
+    assert float(printed["dropout_mv"]) == pytest.approx(float(printed["dropout_static_mv"]))
 
 
 def test_dropout_refuses_a_rising_sweep_and_no_fall(tmp_path):
     vin, vout = sweep(0.2)
-    (tmp_path / "chopped.txt").write_text(chopped_points(0.2))
+    (tmp_path / "chopped.txt").write_text(chopped_points(0.2, 0))
     write(tmp_path / "dropout.txt", zip(vin[::-1], vout[::-1], vin, vin, vin, vin))
     with pytest.raises(measure.MeasureError):
         measure.report_dropout(tmp_path)
@@ -221,9 +233,9 @@ def test_dropout_refuses_missing_or_garbled_chopped_points(tmp_path):
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
     with pytest.raises(measure.MeasureError):
         measure.report_dropout(tmp_path)
-    flat = " ".join(f"{vin} 1.2" for vin in (1.6, 1.45, 1.42, 1.4, 1.38, 1.35)) + "\n"
-    high = " ".join(f"{vin} 1.2" for vin in (1.5, 1.6, 1.42, 1.4, 1.38, 1.35)) + "\n"
-    for text in ("1.6 1.2 1.4 1.19\n", chopped_points(0.2).replace("e", "x", 1), flat, high):
+    high = " ".join(f"{vin} 1.2" for vin in (1.5, 1.6, 1.42, 1.38, 1.35)) + "\n"
+    outside = " ".join(f"{vin} 1.2" for vin in (1.6, 1.45, 1.42, 1.38, 1.0)) + "\n"
+    for text in ("1.6 1.2 1.4 1.19\n", chopped_points(0.2, 0).replace("e", "x", 1), high, outside):
         (tmp_path / "chopped.txt").write_text(text)
         with pytest.raises(measure.MeasureError):
             measure.report_dropout(tmp_path)
