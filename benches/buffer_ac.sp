@@ -1,18 +1,19 @@
-Lonchop buffer loop gain on the pass gate
+Lonchop pass-gate driver loop gain on the pass gate
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/lonchop_buf.sp
+.include ../spice/lonchop_drv.sp
 .include ../spice/lonchop_pass.sp
 .param vdd=1.8
 .param iload=1e-3
 
-* supply and 2 uA bias
+* supply, 2 uA bias and the 3.125 uA replica sink
 VIN vin 0 {vdd}
 IBIAS vin ib 2u
+IREP irep 0 3.125u
 
-* buffer on the pass gate, loop opened at INN
-XBUF vin 0 inp inn pg vin ib lonchop_buf
+* driver on the pass gate, its own loop opened between the output and the feedback network
+XDRV vin 0 eo pg pgf vr ib irep lonchop_drv
 * probe with its plus side on the driving output
-VPROBE pg inn dc 0 ac 1
+VPROBE pg pgf dc 0 ac 1
 IINJ 0 pg dc 0 ac 0
 XPASS vin 0 pg vout lonchop_pass
 
@@ -21,17 +22,19 @@ CLOAD vout vesr 470n
 RESR vesr 0 0.1
 ILOAD vout 0 {iload}
 
-* servo the pass gate to VOUT = 1.2 V, open at AC
-* The drive is clamped to the rails, so a load the pass device cannot reach leaves INP at VIN, not at hundreds of volts.
+* servo the amplifier output EO to VOUT = 1.2 V, open at AC
+* The drive is clamped to the rails, so a load the pass device cannot reach leaves EO at VIN, not at hundreds of volts.
 BSERVO sdrv 0 v = max(0, min({vdd}, 1000 * (v(vout) - 1.2)))
-RSERVO sdrv inp 1g
-CSERVO inp 0 1
+RSERVO sdrv eo 1g
+CSERVO eo 0 1
 
 .control
-save v(pg) v(vout) v(inn) i(vprobe)
+save v(vin) v(pg) v(vout) v(eo) v(pgf) i(vprobe)
 echo "buffer_ac: operating point"
 op
-print v(vout) v(pg)
+print v(vout) v(pg) v(eo)
+let pg_margin_v = v(vin) - v(pg)
+print pg_margin_v
 
 * voltage injection
 echo "buffer_ac: voltage injection"

@@ -7,12 +7,17 @@ XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMN1 PREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP0 PREF PREF VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* replica sink, 3.125 uA
-* 1 mA times the replica's 2 um over the pass device's 640 um
-XMN2 EA_REP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.25 l=4 ad=1.81 as=1.81 pd=13.08 ps=13.08
+* replica sink, 2.5 uA
+* 1 mA times the replica's 2 um over the pass device's 640 um is 3.125 uA. The V_R network in lonchop_drv draws
+* the rest from the replica node, 0.7 uA at tt (0.3 uA at ss_cold, 1.3 uA at ff_hot).
+XMN2 EA_REP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* NMOS cascode bias, 4 uA
+* At 2 uA the EA's NMOS mirror left saturation at ff_hot, where its own current rises to 4 uA. Doubling INB
+* lifts the mirror's V_DS by about 0.15 V.
+XMP1 EA_NB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * flat sources, 2 uA each
-XMP1 EA_NB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2 BUF_IB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the test buffer's copy carries nothing while that buffer is disabled
 XMP3 TBUF_IB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,5 +1,5 @@
 * Lonchop chopped error amplifier
-.subckt lonchop_ea VIN VSS REF FB EO P1 P1B P2 P2B ITAIL IPB INB IREP
+.subckt lonchop_ea VIN VSS REF FB EO P1 P1B P2 P2B ITAIL IPB INB VR
 
 * tail mirror from the constant-gm current
 * 5:2, a 20 uA tail at tt; the gm sets the EO pole against R_EA
@@ -71,15 +71,9 @@ XRNB INB NBD VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XMNBD NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.160 as=1.160 pd=8.580 ps=8.580
 
 * EO load to the replica
-* A = gm_in R_EA, about 78
+* A = gm_in (R_EA + the V_R network's 155 kOhm), 49 to 61, times the driver's gain of two
 XREA0 EO RE1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XREA1 RE1 RE2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XREA2 RE2 RE3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XREA3 RE3 RE4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XREA4 RE4 RE5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XREA5 RE5 IREP VSS sky130_fd_pr__res_high_po w=0.35 l=60
-* two fingers of the pass device's 1 um at its 1 mA density
-XMREP IREP IREP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.290 as=0.580 pd=2.580 ps=5.160
+XREA1 RE1 VR VSS sky130_fd_pr__res_high_po w=0.35 l=60
 
 * wire load estimate
 CWDA DA VSS 10f

@@ -1,0 +1,113 @@
+* Lonchop pass-gate driver
+.subckt lonchop_drv VIN VSS EO PG PGF VR IB IREP
+
+* bias input
+* 2 uA in 1/2 um unit fingers, moderate inversion for matching
+XM4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+
+* pmos bias, two units for 1 uA
+XM8 bp IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9 bp bp VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* tails, 1.5 uA each, three units
+XM10 tp bp VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XM11 tn IB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* nmos pair, upper input range
+* weak inversion, 10 um^2 each for offset
+XM12 x EO tn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM13 y inn tn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* pmos pair, lower input range
+* 20 um^2 each for offset, well on the tail to lower V_SG
+XM14 pl EO tp tp sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM15 pr inn tp tp sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* fold the pmos pair currents into the load nodes
+* 8 um^2 each for offset
+XM16 pl pl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM17 y pl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM18 pr pr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM19 x pr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* load mirror
+* lvt and 16 um^2, so the nmos pair stays saturated with EO near VIN
+XM20 y y VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM21 x y VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* output stage, 10 uA class A
+* W 40 gives the gm for a pass-gate pole near 10 MHz and pulls PG to within 15 mV of VIN.
+* Keep L at 1 um: at L 0.35 this lvt conducts 10 uA at V_SG = 0 at ff_hot and the first stage saturates.
+XM22 PG x VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* five times the bias diode, 10 uA standing
+XM23 PG IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+
+* miller compensation
+* 0.52 pF; 41 kOhm puts the zero in the left half plane
+XR1 x cz VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XC1 cz PG sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* feedback network, PG = EO + (EO - VIN/2)
+* Each arm of the VIN/2 divider is ten 60 um units (0.61 MOhm at tt), so R1 is 0.30 MOhm and the feedback
+* resistor R2 is five units. The divider draws 1.5 uA at tt.
+XRUP0 VIN up1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP1 up1 up2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP2 up2 up3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP3 up3 up4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP4 up4 up5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP5 up5 up6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP6 up6 up7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP7 up7 up8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP8 up8 up9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP9 up9 inn VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN0 inn dn1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN1 dn1 dn2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN2 dn2 dn3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN3 dn3 dn4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN4 dn4 dn5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN5 dn5 dn6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN6 dn6 dn7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN7 dn7 dn8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN8 dn8 dn9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN9 dn9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRFB0 PGF fb1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRFB1 fb1 fb2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRFB2 fb2 fb3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRFB3 fb3 fb4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRFB4 fb4 inn VSS sky130_fd_pr__res_high_po w=0.35 l=60
+* 0.14 pF across R2 cancels the pole of the 150 kOhm at INN against the pair's gates, which cost 19 deg at ff_hot
+XCFF PGF inn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* replica of the pass device
+* two fingers of the pass device's 1 um at its 1 mA density, 3.125 uA with the V_R network's share
+XMREP IREP IREP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+
+* V_R network, V_REP = VR + (VR - VIN/2)
+* A copy of the feedback network, so that EO = VR puts PG at the replica's gate voltage. Its 155 kOhm Thevenin
+* resistance is in series with R_EA in the amplifier's gain.
+XRVUP0 VIN vup1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVUP1 vup1 vup2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVUP2 vup2 vup3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVUP3 vup3 vup4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVUP4 vup4 vup5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVUP5 vup5 vup6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVUP6 vup6 vup7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVUP7 vup7 vup8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVUP8 vup8 vup9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVUP9 vup9 VR VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVDN0 VR vdn1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVDN1 vdn1 vdn2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVDN2 vdn2 vdn3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVDN3 vdn3 vdn4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVDN4 vdn4 vdn5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVDN5 vdn5 vdn6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVDN6 vdn6 vdn7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVDN7 vdn7 vdn8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVDN8 vdn8 vdn9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVDN9 vdn9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVFB0 IREP vfb1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVFB1 vfb1 vfb2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVFB2 vfb2 vfb3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVFB3 vfb3 vfb4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRVFB4 vfb4 VR VSS sky130_fd_pr__res_high_po w=0.35 l=60
+.ends lonchop_drv
