@@ -75,8 +75,9 @@ XRFB1 fb1 fb2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRFB2 fb2 fb3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRFB3 fb3 fb4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRFB4 fb4 inn VSS sky130_fd_pr__res_high_po w=0.35 l=60
-* 0.14 pF across R2 cancels the pole of the 150 kOhm at INN against the pair's gates, which cost 19 deg at ff_hot
-XCFF PGF inn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 0.08 pF across R2 puts a lead into the driver's own loop against the pole of the 150 kOhm at INN. It lifts the
+* driver's phase margin at ff_hot, 10 mA, from 59 to 73 deg and costs the regulator's loop 3 deg.
+XCFF PGF inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * replica of the pass device
 * two fingers of the pass device's 1 um at its 1 mA density, 3.125 uA with the V_R network's share
