@@ -10,4 +10,4 @@ At ff_hot the pass gate for 1 mA is near VIN - 0.2 V, where the amplifier's outp
 
 ## Status
 
-Open. The `regulation` and `startup` rows stand in `signoff/pending` with these figures. The first fixes to try are more top headroom in the output branch at ff_hot (a lower V_R, or a folding source that is not in series with a cascode at the top) and less ripple on EO before the buffer.
+Closed by the gain-of-two pass-gate driver in `pass-gate-driver.md`. At ff_hot and 1 mA the `regulation` bench now prints 3.9 mV with chopping, and `startup` settles in 13.3 us.
