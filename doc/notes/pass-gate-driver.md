@@ -21,7 +21,19 @@ so the full pass-gate range from VSS to VIN maps onto EO within VIN/4 to 3 VIN/4
 | Replica sink | 2.5 uA in `lonchop_bias`; the V_R network draws 0.3 to 1.3 uA more from the replica node |
 | NMOS cascode bias | 4 uA in `lonchop_bias` (was 2 uA) |
 
-The gain times G is 98 to 122, above the old 78. At 78 the static error reached 8.6 mV at tt with no load and 8.2 mV at ss_cold and 10 mA, because the pass gate moves 0.3 to 0.4 V away from V_R at the ends of the load range. The unity gain of the regulator's loop still stays below 0.8 MHz. The bias of the amplifier's NMOS mirror was raised because its bottom devices were out of saturation at ff_hot by 70 to 100 mV, with the old buffer as well.
+The ports of `lonchop_drv` are these. `lonchop_core` ties PG to PGF, and `buffer_ac` opens the driver's own loop between them with a Tian probe.
+
+| Port | Function |
+|---|---|
+| VIN, VSS | Supply |
+| EO | Input, the amplifier output |
+| PG | Output stage, to the pass gate |
+| PGF | Top of the feedback resistor R2 |
+| VR | V_R, the bottom of R_EA in `lonchop_ea` |
+| IB | 2 uA bias input, from BUF_IB of `lonchop_bias` |
+| IREP | Replica node, sunk by EA_REP of `lonchop_bias` |
+
+The gain times G is 98 to 122, above the old 78. A first sizing near 87 left 8.6 mV of static error at tt with no load and 8.2 mV at ss_cold and 10 mA (hand operating points), because the pass gate moves 0.3 to 0.4 V away from V_R at the ends of the load range. The unity gain of the regulator's loop stays at or below 0.80 MHz. The bias of the amplifier's NMOS mirror was raised because its bottom devices were out of saturation at ff_hot by 70 to 100 mV, with the old buffer as well.
 
 ## Results
 
