@@ -3,11 +3,11 @@
 .subckt lonchop_core_detached VIN VSS VOUT SENSE VREF CLK IBIAS ATEST MUX_EN SEL1 SEL0 CHOP_DIS
 
 * error amplifier and clocks
-XEA VIN VSS VREF FB EO P1 P1B P2 P2B EA_TAIL EA_PB EA_NB EA_REP lonchop_ea
+XEA VIN VSS VREF FB EO P1 P1B P2 P2B EA_TAIL EA_PB EA_NB VR lonchop_ea
 XCLK VIN VSS CLK CHOP_DIS P1 P1B P2 P2B lonchop_clkgen
 
 * pass-gate driver and pass device
-XDRV VIN VSS EO PG PG VIN BUF_IB lonchop_buf
+XDRV VIN VSS EO PG PG VR BUF_IB EA_REP lonchop_drv
 XPASS VIN VSS PG VOUT lonchop_pass
 
 * feedback

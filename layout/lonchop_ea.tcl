@@ -312,7 +312,7 @@ set y [row chop_in nfet_01v8_lvt 1 0.15 [expr {$y + 1.5}] {
 # Draw R_EA one segment for each resistor, and the bias resistors in two
 # segments each, so that both ends of a string are at the bottom
 set bank 21.0
-set rtop [resistor rea 0.35 60 [expr {$bank + 2.1}] 1.0 6 EO IREP]
+set rtop [resistor rea 0.35 60 [expr {$bank + 2.1}] 1.0 2 EO VR]
 set rtop [expr {max($rtop, [resistor rnb 0.35 50 [expr {$bank + 6.4}] 1.0 2 INB NBD])}]
 set rtop [expr {max($rtop, [resistor rpb 0.35 16 [expr {$bank + 8.9}] 1.0 2 VBP1 IPB])}]
 
@@ -329,11 +329,6 @@ set y [row casc pfet_01v8 6 0.75 $y {
     {{SA X SA} {IPB IPB}}
     {{SB EO SB} {IPB IPB}}
 } {SA 1.5 X 0.5 SB -0.5 EO -1.5} {IPB t0}]
-
-# Draw the replica of the pass device
-set y [row replica pfet_01v8_lvt 1 0.35 [expr {$y + 1.0}] {
-    {{VIN IREP VIN} {IREP IREP}}
-} {VIN 0.25 IREP -0.25} {} {x 14.0}]
 
 # Draw the output chopper mirrored about the axis
 set y [row chop_out pfet_01v8 2 0.15 [expr {$y + 1.0}] {
