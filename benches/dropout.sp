@@ -8,28 +8,18 @@ Lonchop dropout at 10 mA, static and chopping
 dc VIN 1.6 1.1 -0.002
 wrdata dropout.txt v(vout) v(xdut.pg) v(xdut.eo)
 echo "dropout: static sweep written"
-let edge = v(vout)[0] - 0.012
-meas dc vin_edge when v(vout)=$&edge fall=1
-set vin_static = "$&vin_edge"
 
-* chopping, at 1.6 V and at four supplies about the static dropout point
-set points = ""
-foreach offset 1 0.03 0.015 0 -0.015
-  if $offset = 1
-    let vin_point = 1.6
-  else
-    let vin_point = $vin_static + $offset
-  end
-  set vin_now = "$&vin_point"
-  echo "dropout: chopping at VIN = $vin_now"
-  alterparam vdd=$&vin_point
-  alterparam chop=1
-  reset
-  tran 0.5n 6u 0 1n
-  meas tran vout_chopped avg v(vout) from=3.95u to=5.95u
-  set points = "$points $vin_now $&vout_chopped"
-end
-echo "$points" > chopped.txt
-echo "dropout: chopped points written"
+* chopping, VIN ramped from 1.7 V to 1.25 V at 8.75 mV/us with a 1.6 V clock
+* The loop settles above 1.6 V, and at this rate the ramp moves VOUT by well under 1 mV.
+alterparam vdd=1.25
+alterparam vstart=1.36
+alterparam ramp=51.43u
+alterparam clk_level=1.6
+alterparam chop=1
+reset
+tran 0.5n 51.4u 0 1n
+linearize v(vin) v(vout)
+wrdata chopped.txt v(vin) v(vout)
+echo "dropout: chopped ramp written"
 .endc
 .end

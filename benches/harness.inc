@@ -4,19 +4,19 @@
 .param iload=1e-3 esr=0.1
 .param chop=1 chop_phase=0 chop_dis=0 clk_delay=50n
 .param mux_en0=0 mux_en=0 mux_delay=1u sel1=0 sel0=0
-.param vstart=1 ramp=1u
+.param vstart=1 ramp=1u clk_level={vdd}
 .param vac=0 iac=0
 
 * supply and 1 uA bench reference
 VIN vin 0 PWL(0 {vstart*vdd} {ramp} {vdd})
-IBIAS vin ibias PWL(0 {1u*vstart} {ramp} 1u)
+IBIAS vin ibias PWL(0 {1u*min(vstart, 1)} {ramp} 1u)
 
 * reference through its source impedance
 VREFS vrefs 0 0.6
 RREF vrefs vref 10k
 
 * chopping clock, 1 kOhm and 2 ns edges; static at chop_phase when chop = 0
-VCLK clks 0 PULSE({(1-chop)*chop_phase*vdd} {chop*vdd+(1-chop)*chop_phase*vdd} {clk_delay} 2n 2n 48n 100n)
+VCLK clks 0 PULSE({(1-chop)*chop_phase*clk_level} {chop*clk_level+(1-chop)*chop_phase*clk_level} {clk_delay} 2n 2n 48n 100n)
 RCLK clks clk 1k
 
 * test pins, driven as logic through 1 kOhm

@@ -140,16 +140,31 @@ def dropout_at(vin, vout, fall):
     return vin_drop, share, k, vin_drop - edge
 
 
-def chopped_curve(vin, vout, points_vin, points_vout):
-    """The static sweep moved by the chopped points' offsets from it, interpolated in VIN."""
-    ascending = np.argsort(points_vin)
-    static_at = np.interp(points_vin, vin[::-1], vout[::-1])
-    offset = (points_vout - static_at)[ascending]
-    return vout + np.interp(vin, points_vin[ascending], offset)
+def period_means(time, values, period):
+    """Means of each waveform over the whole periods of a run, from its start."""
+    count = int(math.floor((time[-1] - time[0]) / period + 1e-9))
+    if count < 2:
+        raise MeasureError("the run is shorter than two periods")
+    index = np.minimum(((time - time[0]) / period).astype(int), count)
+    keep = index < count
+    return [np.bincount(index[keep], weights=value[keep], minlength=count) / np.bincount(index[keep], minlength=count)
+            for value in values]
+
+
+def ramp_dropout(vin, vout, start, fall):
+    """Dropout from period means of a falling VIN ramp: VOUT is taken at VIN = start, then VIN - VOUT where it has fallen by fall."""
+    if np.any(np.diff(vin) >= 0):
+        raise MeasureError("VIN must fall through the ramp")
+    if not vin[-1] < start < vin[0]:
+        raise MeasureError(f"the ramp does not pass through {start:g} V")
+    below = vin < start
+    reference = np.interp(start, vin[::-1], vout[::-1])
+    _, _, _, dropout = dropout_at(np.concatenate([[start], vin[below]]), np.concatenate([[reference], vout[below]]), fall)
+    return dropout
 
 
 def report_dropout(folder):
-    """Dropout from the static sweep and from the chopped points; the row takes the larger."""
+    """Dropout from the static sweep and from the chopped ramp; the row takes the larger."""
     fall = 0.012
     vin, (vout, gate, amplifier) = read_columns(folder / "dropout.txt", 3)
     vin_drop, share, k, static = dropout_at(vin, vout, fall)
@@ -157,11 +172,8 @@ def report_dropout(folder):
     print(f"pg_drop = {interpolate(gate, k, share):.5g}")
     print(f"eo_drop = {interpolate(amplifier, k, share):.5g}")
     print(f"dropout_static_mv = {static * 1e3:.5g}")
-    points = np.array(read_values(folder / "chopped.txt", 10)).reshape(5, 2)
-    if points[0, 0] < np.max(points[1:, 0]) or not vin[-1] <= np.min(points[:, 0]) <= np.max(points[:, 0]) <= vin[0]:
-        raise MeasureError("the chopped points must start at the highest supply and lie within the static sweep")
-    chopped = chopped_curve(vin, vout, points[:, 0], points[:, 1])
-    _, _, _, chopped = dropout_at(vin, chopped, fall)
+    time, (ramp_vin, ramp_vout) = read_columns(folder / "chopped.txt", 2)
+    chopped = ramp_dropout(*period_means(time, [ramp_vin, ramp_vout], 100e-9), 1.6, fall)
     print(f"dropout_chopped_mv = {chopped * 1e3:.5g}")
     print(f"dropout_mv = {max(static, chopped) * 1e3:.5g}")
 

@@ -170,18 +170,21 @@ def sweep(knee):
     return vin, vout
 
 
-def chopped_points(knee, sag, order=slice(None)):
-    """Points of the sweep's curve less a sag proportional to the supply's fall from 1.6 V."""
-    vin = np.array([1.6, 1.2 + knee + 0.03, 1.2 + knee + 0.015, 1.2 + knee, 1.2 + knee - 0.015])[order]
-    vout = np.minimum(1.2, vin - knee) - 0.001 * (1.6 - vin) - sag * (1.6 - vin)
-    return " ".join(f"{value:.9e}" for pair in zip(vin, vout) for value in pair) + "\n"
+def chopped_ramp(knee, sag):
+    """A VIN ramp from 1.7 V down with a 10 MHz square ripple on VOUT, which falls by sag per volt below 1.6 V."""
+    time = np.arange(0, 51.4e-6, 0.5e-9)
+    vin = 1.7 - 8.75e3 * time
+    ripple = 0.002 * np.sign(np.sin(2 * np.pi * 10e6 * time + 0.1))
+    vout = np.minimum(1.2, vin - knee) - 0.001 * (1.6 - vin) - sag * np.maximum(0, 1.6 - vin) + ripple
+    return time, vin, vout
 
 
 @pytest.mark.parametrize("knee", [0.15, 0.3])
 def test_dropout_report(tmp_path, capsys, knee):
     vin, vout = sweep(knee)
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin - 1.3, vin, vin - 1.2))
-    (tmp_path / "chopped.txt").write_text(chopped_points(knee, 0))
+    time, ramp_vin, ramp_vout = chopped_ramp(knee, 0)
+    write(tmp_path / "chopped.txt", zip(time, ramp_vin, time, ramp_vout))
     measure.report_dropout(tmp_path)
     printed = printed_values(capsys)
     # VOUT is 1.2 V less 0.4 mV at 1.6 V, so it has fallen 12 mV where VIN = 1.2 - 0.0124 + knee
@@ -194,11 +197,11 @@ def test_dropout_report(tmp_path, capsys, knee):
     assert float(printed["dropout_mv"]) == pytest.approx(knee * 1e3, abs=2)
 
 
-@pytest.mark.parametrize("order", [slice(None), [0, 4, 2, 1, 3]])
-def test_dropout_takes_the_chopped_figure_when_larger(tmp_path, capsys, order):
+def test_dropout_takes_the_chopped_figure_when_larger(tmp_path, capsys):
     vin, vout = sweep(0.15)
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
-    (tmp_path / "chopped.txt").write_text(chopped_points(0.15, 0.05, order))
+    time, ramp_vin, ramp_vout = chopped_ramp(0.15, 0.05)
+    write(tmp_path / "chopped.txt", zip(time, ramp_vin, time, ramp_vout))
     measure.report_dropout(tmp_path)
     printed = printed_values(capsys)
     # With the sag, VOUT has fallen 12 mV from its 1.2 V at 1.6 V where 0.051 (1.6 - VIN) = 0.012
@@ -208,18 +211,30 @@ def test_dropout_takes_the_chopped_figure_when_larger(tmp_path, capsys, order):
 
 
 def test_dropout_takes_the_static_figure_when_larger(tmp_path, capsys):
-    vin, vout = sweep(0.2)
+    vin, vout = sweep(0.25)
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
-    (tmp_path / "chopped.txt").write_text(chopped_points(0.2, -0.02))
+    time, ramp_vin, ramp_vout = chopped_ramp(0.2, 0)
+    write(tmp_path / "chopped.txt", zip(time, ramp_vin, time, ramp_vout))
     measure.report_dropout(tmp_path)
     printed = printed_values(capsys)
-    assert float(printed["dropout_chopped_mv"]) < float(printed["dropout_static_mv"]) - 3
-    assert float(printed["dropout_mv"]) == pytest.approx(float(printed["dropout_static_mv"]))
+    assert float(printed["dropout_chopped_mv"]) == pytest.approx(200, abs=2)
+    assert float(printed["dropout_mv"]) == pytest.approx(250, abs=2)
+
+
+def test_period_means_of_a_square_wave():
+    time = np.arange(0, 1e-6, 0.5e-9)
+    square = 1 + np.sign(np.sin(2 * np.pi * 10e6 * time + 0.1))
+    (means,) = measure.period_means(time, [square], 100e-9)
+    assert len(means) == 9
+    assert means == pytest.approx(1, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.period_means(time[:300], [square[:300]], 100e-9)
 
 
 def test_dropout_refuses_a_rising_sweep_and_no_fall(tmp_path):
     vin, vout = sweep(0.2)
-    (tmp_path / "chopped.txt").write_text(chopped_points(0.2, 0))
+    time, ramp_vin, ramp_vout = chopped_ramp(0.2, 0)
+    write(tmp_path / "chopped.txt", zip(time, ramp_vin, time, ramp_vout))
     write(tmp_path / "dropout.txt", zip(vin[::-1], vout[::-1], vin, vin, vin, vin))
     with pytest.raises(measure.MeasureError):
         measure.report_dropout(tmp_path)
@@ -228,14 +243,16 @@ def test_dropout_refuses_a_rising_sweep_and_no_fall(tmp_path):
         measure.report_dropout(tmp_path)
 
 
-def test_dropout_refuses_missing_or_garbled_chopped_points(tmp_path):
+def test_dropout_refuses_a_bad_chopped_ramp(tmp_path):
     vin, vout = sweep(0.2)
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
     with pytest.raises(measure.MeasureError):
         measure.report_dropout(tmp_path)
-    high = " ".join(f"{vin} 1.2" for vin in (1.5, 1.6, 1.42, 1.38, 1.35)) + "\n"
-    outside = " ".join(f"{vin} 1.2" for vin in (1.6, 1.45, 1.42, 1.38, 1.0)) + "\n"
-    for text in ("1.6 1.2 1.4 1.19\n", chopped_points(0.2, 0).replace("e", "x", 1), high, outside):
-        (tmp_path / "chopped.txt").write_text(text)
+    time, ramp_vin, ramp_vout = chopped_ramp(0.2, 0)
+    for ramp in (ramp_vin[::-1], ramp_vin - 0.2, np.full_like(ramp_vin, 1.2 + 0.2)):
+        write(tmp_path / "chopped.txt", zip(time, ramp, time, ramp_vout))
         with pytest.raises(measure.MeasureError):
             measure.report_dropout(tmp_path)
+    (tmp_path / "chopped.txt").write_text("0 1.7 0 1.2\n1e-9 1.6 garbled 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.report_dropout(tmp_path)
