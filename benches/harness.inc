@@ -6,6 +6,7 @@
 .param mux_en0=0 mux_en=0 mux_delay=1u sel1=0 sel0=0
 .param vstart=1 ramp=1u
 .param vac=0 iac=0
+.param rref=10k
 
 * supply and 1 uA bench reference
 VIN vin 0 PWL(0 {vstart*vdd} {ramp} {vdd})
@@ -13,7 +14,7 @@ IBIAS vin ibias PWL(0 {1u*vstart} {ramp} 1u)
 
 * reference through its source impedance
 VREFS vrefs 0 0.6
-RREF vrefs vref 10k
+RREF vrefs vref {rref}
 
 * chopping clock, 1 kOhm and 2 ns edges; static at chop_phase when chop = 0
 VCLK clks 0 PULSE({(1-chop)*chop_phase*vdd} {chop*vdd+(1-chop)*chop_phase*vdd} {clk_delay} 2n 2n 48n 100n)

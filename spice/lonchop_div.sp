@@ -25,4 +25,12 @@ XRD7 D6 D7 VSS sky130_fd_pr__res_high_po w=2.85 l=70
 XRD8 D7 D8 VSS sky130_fd_pr__res_high_po w=2.85 l=70
 XRD9 D8 D9 VSS sky130_fd_pr__res_high_po w=2.85 l=70
 XRD10 D9 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=70
+
+* compensation, equal across both strings as the strings are equal
+* 3.6 pF a string, about ten times the pair's gate capacitance, keeps FB steady through each
+* chopper swap, and the ratio stays flat to well past the loop's unity gain.
+XCU1 SENSE FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCU2 SENSE FB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD1 FB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD2 FB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends lonchop_div

@@ -18,6 +18,13 @@ XMS2 GB P1 FB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.
 XMS3 GA P2 FB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580
 XMS4 GB P2 REF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580
 
+* gate equalizer, on only while P1B and P2B are both high
+* The pair's gates are shorted through the dead time, so each swap draws only half the
+* gate charge from REF and FB.
+* 2 um brings the gates within a tenth of their difference over the dead time at ss_cold
+XMQ1 GA P1B GM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580
+XMQ2 GM P2B GB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580
+
 * input pair
 * weak inversion for gm/I; W L of 105 um^2 for the chopped offset
 XM1 DA GA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.75 nf=14 ad=20.300 as=23.200 pd=144.060 ps=164.640
@@ -47,9 +54,11 @@ XMS7 SA P1 DA VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 
 XMS8 SB P1 DB VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580
 
 * PMOS cascodes
-* short for low EO capacitance, long enough that both sources sit alike
-XMCA X IPB SA VIN sky130_fd_pr__pfet_01v8 w=12 l=0.75 ad=3.480 as=3.480 pd=24.580 ps=24.580
-XMCB EO IPB SB VIN sky130_fd_pr__pfet_01v8 w=12 l=0.75 ad=3.480 as=3.480 pd=24.580 ps=24.580
+* XMCA drives X near 0.66 V and XMCB drives EO near VIN - 0.4 V.
+* L 1.5 cuts the drain-induced shift between their sources from 4.7 to 2.9 mV at tt.
+* W/L stays 16.
+XMCA X IPB SA VIN sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.960 as=6.960 pd=48.580 ps=48.580
+XMCB EO IPB SB VIN sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.960 as=6.960 pd=48.580 ps=48.580
 
 * NMOS low-voltage cascode mirror
 * small bottom devices keep the mirror pole far above the EO pole
@@ -63,7 +72,8 @@ XMNB NB X VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.160 as=1.160 pd=8.580 ps=
 XMPB0 VBP1 VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
 XMPB1 VBP1 VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
 * IPB times this resistor, PTAT like the weak-inversion V_DSsat, sets the folding sources' V_DS
-XRPB VBP1 IPB VSS sky130_fd_pr__res_high_po w=0.35 l=32
+* 40 um leaves 55 mV of V_DS margin on the folding sources and 185 mV on XMCB at tt
+XRPB VBP1 IPB VSS sky130_fd_pr__res_high_po w=0.35 l=40
 
 * NMOS cascode bias
 * INB times this resistor sets the mirror's V_DS
