@@ -15,7 +15,7 @@ XPFB fb_d f_g f_s f_s sky130_fd_pr__pfet_01v8 w=16 l=2.5 ad=2.32 as=2.32 pd=16.2
 BCD c_d 0 v=v(xdut.eo)
 BCG c_g 0 v=v(xdut.ea_pb)
 BCS c_s 0 v=v(xdut.xea.sb)
-XPC c_d c_g c_s f_s sky130_fd_pr__pfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPC c_d c_g c_s f_s sky130_fd_pr__pfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 BNG n_g 0 v=v(xdut.ea_nb)
 BNS n_s 0 v=v(xdut.xea.nb)
 XPN c_d n_g n_s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

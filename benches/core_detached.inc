@@ -6,6 +6,11 @@
 XEA VIN VSS VREF FB EO P1 P1B P2 P2B EA_TAIL EA_PB EA_NB VR lonchop_ea
 XCLK VIN VSS CLK CHOP_DIS P1 P1B P2 P2B lonchop_clkgen
 
+* reference decoupling at the amplifier
+* 3.6 pF, about ten times the pair's gate capacitance, keeps REF steady through each chopper swap.
+XCREF1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCREF2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * pass-gate driver and pass device
 XDRV VIN VSS EO PG PG VR BUF_IB EA_REP lonchop_drv
 XPASS VIN VSS PG VOUT lonchop_pass
