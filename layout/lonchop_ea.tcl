@@ -255,7 +255,7 @@ snap internal
 
 # Place the trunks of nets that cross rows, pairs mirrored about the pair's axis
 set trunks [dict create TAIL 0 DA -1 DB 1 GA -2 GB 2 SA -3 SB 3 P1 -4 P2 4 \
-    REF -5 FB 5 NA -6 NB 6 X -7 ITAIL 7 VSS -8 VIN 8]
+    REF -5 FB 5 NA -6 NB 6 X -7 ITAIL 7 VSS -8 VIN 8 P1B -9 P2B 9]
 
 # NMOS region
 set nbottom 0
@@ -309,12 +309,18 @@ set y [row chop_in nfet_01v8_lvt 1 0.15 [expr {$y + 1.5}] {
     {{GB REF} {P2}}
 } {REF 0.25 FB -0.25 GA -1.0 GB -1.5} {P1 t0 P2 t1}]
 
+# Draw the gate equalizer, which bridges the pair's gates through the dead time
+set y [row equalizer nfet_01v8_lvt 2 0.15 [expr {$y + 1.0}] {
+    {{GA GM} {P1B}}
+    {{GM GB} {P2B}}
+} {GA 0.5 GM 0 GB -0.5} {P1B t0 P2B t1}]
+
 # Draw R_EA one segment for each resistor, and the bias resistors in two
 # segments each, so that both ends of a string are at the bottom
 set bank 21.0
 set rtop [resistor rea 0.35 60 [expr {$bank + 2.1}] 1.0 2 EO VR]
 set rtop [expr {max($rtop, [resistor rnb 0.35 50 [expr {$bank + 6.4}] 1.0 2 INB NBD])}]
-set rtop [expr {max($rtop, [resistor rpb 0.35 16 [expr {$bank + 8.9}] 1.0 2 VBP1 IPB])}]
+set rtop [expr {max($rtop, [resistor rpb 0.35 20 [expr {$bank + 8.9}] 1.0 2 VBP1 IPB])}]
 
 set ntop [expr {max($y, $rtop) + 1.5}]
 ring VSS -20.5 $nbottom [expr {$bank + 11.0}] $ntop
@@ -323,9 +329,9 @@ ring VSS -20.5 $nbottom [expr {$bank + 11.0}] $ntop
 set pbottom [expr {$ntop + 3.0}]
 set y [expr {$pbottom + 2.0}]
 
-# Draw the cascodes in 6 um fingers with the drains in the middle, for little
+# Draw the cascodes in 12 um fingers with the drains in the middle, for little
 # capacitance on EO
-set y [row casc pfet_01v8 6 0.75 $y {
+set y [row casc pfet_01v8 12 1.5 $y {
     {{SA X SA} {IPB IPB}}
     {{SB EO SB} {IPB IPB}}
 } {SA 1.5 X 0.5 SB -0.5 EO -1.5} {IPB t0}]
