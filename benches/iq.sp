@@ -17,15 +17,17 @@ let eo_headroom_v = v(vin) - v(xdut.eo)
 print eo_headroom_v branch_margin_mv
 
 * VIN current over whole clock periods; VIN also feeds the 1 uA bias
-tran 0.5n 5u 0 1n
-meas tran ivin avg i(VIN) from=1.95u to=4.95u
-meas tran icap avg i(VCAP) from=1.95u to=4.95u
-meas tran vout_start avg v(vout) from=1.95u to=2.05u
-meas tran vout_end avg v(vout) from=4.85u to=4.95u
+* At no load the loop crosses unity near 10 kHz, so chopping moves VOUT from the static point over
+* about 100 us. The window is the last 10 us, and the capacitor's current is printed with it.
+tran 0.5n 100u 0 1n
+meas tran ivin avg i(VIN) from=89.95u to=99.95u
+meas tran icap avg i(VCAP) from=89.95u to=99.95u
+meas tran vout_start avg v(vout) from=89.95u to=90.05u
+meas tran vout_end avg v(vout) from=99.85u to=99.95u
 let iq_ua = -ivin*1e6
 let cap_current_ua = icap*1e6
 let cap_current_abs_ua = abs(cap_current_ua)
-let vout_slope_mv_per_ms = (vout_end - vout_start)/2.9e-6
+let vout_slope_mv_per_ms = (vout_end - vout_start)/9.8e-6
 let vout_error_mv = 1000*abs(vout_end - 1.2)
 print iq_ua cap_current_ua cap_current_abs_ua vout_slope_mv_per_ms vout_error_mv
 .endc
