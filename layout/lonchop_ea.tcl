@@ -286,14 +286,14 @@ set y [row tail nfet_01v8 5 2 [expr {$y + 1.0}] {
 # drains, so the dummies are diffusions of their own on VSS. Tap strips keep
 # every diffusion within 15 um of a tap.
 set y [tap VSS [expr {$y + 1.0}] -19.5 19.5]
-set y [row pair_b nfet_01v8_lvt 10 0.75 [expr {$y + 1.5}] {
+set y [row pair_b nfet_01v8_lvt 10 0.35 [expr {$y + 1.5}] {
     {{VSS VSS} {VSS}}
     {{DB TAIL DA TAIL DB TAIL DA TAIL DB TAIL DA TAIL DB TAIL DA}
      {GB GA GA GB GB GA GA GB GB GA GA GB GB GA}}
     {{VSS VSS} {VSS}}
 } {DA 3.0 DB 1.0 TAIL -1.0 VSS -3.0} {GA t0 GB b0}]
 set y [tap VSS [expr {$y + 1.0}] -19.5 19.5]
-set y [row pair_a nfet_01v8_lvt 10 0.75 [expr {$y + 1.5}] {
+set y [row pair_a nfet_01v8_lvt 10 0.35 [expr {$y + 1.5}] {
     {{VSS VSS} {VSS}}
     {{DA TAIL DB TAIL DA TAIL DB TAIL DA TAIL DB TAIL DA TAIL DB}
      {GA GB GB GA GA GB GB GA GA GB GB GA GA GB}}

@@ -55,9 +55,12 @@ XMT1 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 XMT2 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT4 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* folding bias, two units sunk
+* folding bias, 2.67 units sunk
+* The folding sources carry 16 uA against the pair's 10 uA, so the cascodes run at 6 uA. At 2 uA their low
+* gm let the cascode sources part by 15 mV at 10 mA, and each chopper swap recharged the folding nodes.
 XMF1 EA_PB NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMF2 EA_PB NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF3 EA_PB NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.3 l=2 ad=3.86 as=3.86 pd=27.18 ps=27.18
 
 * bias test node
 * half a unit into a half-width copy of XMC1, so BT sits at NCORE without loading the core

@@ -26,9 +26,10 @@ XMQ1 GA P1B GM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.580 as=0.580 pd=4
 XMQ2 GM P2B GB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580
 
 * input pair
-* weak inversion for gm/I; W L of 105 um^2 for the chopped offset
-XM1 DA GA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.75 nf=14 ad=20.300 as=23.200 pd=144.060 ps=164.640
-XM2 DB GB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.75 nf=14 ad=20.300 as=23.200 pd=144.060 ps=164.640
+* Weak inversion for gm/I. L is kept at 0.35 um because the input chopper swaps this gate capacitance
+* between REF and FB, which lowers the chopped gain; at 0.75 um the chopped dropout reached 300 mV.
+XM1 DA GA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.35 nf=14 ad=20.300 as=23.200 pd=144.060 ps=164.640
+XM2 DB GB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.35 nf=14 ad=20.300 as=23.200 pd=144.060 ps=164.640
 
 * folding sources
 * 6 units each, 3 IPB, W L of 480 um^2 for the chopped offset
