@@ -42,7 +42,9 @@ foreach source 10k 39k
 end
 
 * report, REF current positive into the pin
+let shift_abs = abs($shift_10k)
 echo "shift_mv = $shift_10k"
+echo "shift_abs_mv = $&shift_abs"
 echo "ref_current_na = $ref_na_10k"
 echo "eo_ripple_mvpp = $eo_mvpp_10k"
 echo "shift_39k_mv = $shift_39k"

@@ -78,7 +78,8 @@ XRPB VBP1 IPB VSS sky130_fd_pr__res_high_po w=0.35 l=40
 
 * NMOS cascode bias
 * INB times this resistor sets the mirror's V_DS
-XRNB INB NBD VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* 120 um keeps the mirror saturated at ff_hot and 10 mA, where it sinks the 16 uA folding current less the pair's
+XRNB INB NBD VSS sky130_fd_pr__res_high_po w=0.35 l=120
 XMNBD NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.160 as=1.160 pd=8.580 ps=8.580
 
 * EO load to the replica
