@@ -318,7 +318,7 @@ set y [row equalizer nfet_01v8_lvt 2 0.15 [expr {$y + 1.0}] {
 # Draw R_EA one segment for each resistor, and the bias resistors in two
 # segments each, so that both ends of a string are at the bottom
 set bank 21.0
-set rtop [resistor rea 0.35 60 [expr {$bank + 2.1}] 1.0 2 EO VR]
+set rtop [resistor rea 0.35 50 [expr {$bank + 2.1}] 1.0 3 EO VR]
 set rtop [expr {max($rtop, [resistor rnb 0.35 60 [expr {$bank + 6.4}] 1.0 2 INB NBD])}]
 set rtop [expr {max($rtop, [resistor rpb 0.35 20 [expr {$bank + 8.9}] 1.0 2 VBP1 IPB])}]
 

@@ -83,8 +83,10 @@ XRNB INB NBD VSS sky130_fd_pr__res_high_po w=0.35 l=120
 XMNBD NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.160 as=1.160 pd=8.580 ps=8.580
 
 * EO load to the replica
-* A = gm_in (R_EA + the V_R network's 155 kOhm), 49 to 61, times the driver's gain of two
-XREA0 EO RE1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XREA1 RE1 VR VSS sky130_fd_pr__res_high_po w=0.35 l=60
+* A = gm_in (R_EA + the V_R network's 155 kOhm), times the driver's gain of two; three 50 um segments
+* hold the chopped error at 10 mA within 10 mV with the loop's unity gain under 1 MHz
+XREA0 EO RE1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XREA1 RE1 RE2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XREA2 RE2 VR VSS sky130_fd_pr__res_high_po w=0.35 l=50
 
 .ends lonchop_ea
