@@ -20,7 +20,7 @@ CROSSINGS := ss_hot,ff_cold,ff_hot_low,ff_hot_res_high,ss_cold_res_low
 CROSSING_BENCHES := headroom regulation startup buffer_dc buffer_ac tbuf_ac atest_leak clkgen
 crossings:
 	mkdir -p build
-	signoff sim signoff/crossings/lonchop.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
+	signoff sim signoff/crossings/lonchop.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(shell nproc) --out build/crossings 2>&1 | tee build/crossings.log
 
 # Draw the error amplifier's layout. Magic exits with 0 after a script error,
 # so the old GDS is removed first and the new one looked for afterwards.

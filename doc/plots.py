@@ -32,7 +32,7 @@ def loop_gain(spec, out):
     magnitude.legend()
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    figure.suptitle("Loop gain at tt, 200 mOhm ESR, schematic")
+    figure.suptitle("Loop gain at tt, 200 mOhm ESR, extracted amplifier")
     figure.tight_layout()
     figure.savefig(out / "loop_gain.png", dpi=80)
 
@@ -45,9 +45,28 @@ def startup(spec, out):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT (V)")
     axis.legend()
-    axis.set_title("Start-up from a 10 us VIN ramp at 1 mA, schematic")
+    axis.set_title("Start-up from a 10 us VIN ramp at 1 mA, extracted amplifier")
     figure.tight_layout()
     figure.savefig(out / "startup.png", dpi=80)
+
+
+def dropout(spec, out):
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        folder = spec / "dropout" / f"{corner}_temp_-40"
+        vin, (vout, _, _) = columns(folder / "dropout.txt", 3)
+        line, = axis.plot(vin, vout, label=f"{corner}, static")
+        time, (ramp_vin, ramp_vout) = columns(folder / "chopped.txt", 2)
+        ramp_vin, ramp_vout = measure.period_means(time, [ramp_vin, ramp_vout], 100e-9)
+        axis.plot(ramp_vin, ramp_vout, linestyle="--", color=line.get_color(), label=f"{corner}, chopping")
+    axis.set_xlim(1.25, 1.6)
+    axis.set_ylim(1.1, 1.21)
+    axis.set_xlabel("VIN (V)")
+    axis.set_ylabel("VOUT (V)")
+    axis.legend(fontsize=7)
+    axis.set_title("VOUT against VIN at 10 mA and -40 C, extracted amplifier")
+    figure.tight_layout()
+    figure.savefig(out / "dropout.png", dpi=80)
 
 
 def main(argv):
@@ -55,7 +74,8 @@ def main(argv):
     print(f"drawing from {spec}")
     loop_gain(spec, ROOT / "doc")
     startup(Path(argv[2]) if len(argv) > 2 else spec, ROOT / "doc")
-    print("wrote doc/loop_gain.png and doc/startup.png")
+    dropout(spec, ROOT / "doc")
+    print("wrote doc/loop_gain.png, doc/startup.png and doc/dropout.png")
 
 
 if __name__ == "__main__":
