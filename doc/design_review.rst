@@ -130,7 +130,7 @@ The review's budget figures against what the benches print on the first-cut sche
 Review of the first cut
 -----------------------
 
-The whole regulator, as first-cut transistors, was reviewed netlist by netlist with one bench at one corner at a time. These findings closed the corners. The covering runs below are the whole ``signoff run`` of commit FINALCOMMIT, with the error amplifier extracted from its layout and every other block simulated from its schematic, unless a row names a ``signoff sim`` run.
+The whole regulator, as first-cut transistors, was reviewed netlist by netlist with one bench at one corner at a time. These findings closed the corners. The covering runs below are the whole ``signoff run`` of commit ae7b35a, with the error amplifier extracted from its layout and every other block simulated from its schematic, unless a row names a ``signoff sim`` run.
 
 .. list-table::
    :header-rows: 1
@@ -145,32 +145,32 @@ The whole regulator, as first-cut transistors, was reviewed netlist by netlist w
      - The amplifier's output branch needs about 0.25 V below VIN, but the pass gate must reach VIN - 0.04 V at ff_hot and 0.1 mA and VIN - 0.10 V at tt with no load. Regulation missed by 25.5 mV at ff_hot and start-up never settled there.
      - blocking
      - ``lonchop_drv`` drives the pass gate with a gain of two about VIN/2, so EO stays within VIN/4 to 3 VIN/4. V_R is taken from the replica through a copy of the driver's network, and R_EA was rescaled.
-     - ``headroom`` at no load, 0.1, 1 and 10 mA and ``regulation``, ``startup`` at every corner: C1_RESULT Holds.
+     - ``headroom`` at no load, 0.1, 1 and 10 mA and ``regulation``, ``startup`` at every corner: VOUT within 5.6 mV of 1.2 V in the static phases at every load and corner (worst ss_cold, 10 mA), EO at least 0.72 V from VSS and 0.50 V from VIN, and the output branch at least 38.5 mV into saturation. ``regulation`` 0.43 mV at tt and 0.91 mV at worst (ff_hot), ``startup`` settles in 21.2 us at worst (ss_cold). Holds.
    * - C2
      - With no mismatch, chopping moved the mean VOUT by 3.7 mV at tt and about 20 mV at ff_hot, growing with the reference's source impedance.
      - major
      - 3.6 pF across each divider string and at REF, a gate equalizer on P1B and P2B that shorts the pair's gates through the dead time, and longer cascodes.
-     - ``chop_residual`` at every corner, row ``chopping_residual``: C2_RESULT Holds.
+     - ``chop_residual`` at every corner, row ``chopping_residual``: |shift| 0.20 mV at worst (ss_cold), REF current under 1 nA, and with a 39 kOhm source the shift stays near the 10 kOhm figure (``signoff sim`` at tt: 0.07 mV). Holds.
    * - C3
      - Loop, ATEST and quiescent-current figures were quoted at points where the loop was railed.
      - major
      - Every bench that takes a loop figure prints |VOUT - 1.2 V| and the output branch's least saturation margin, read through probe copies of the branch's devices driven at the amplifier's node voltages, and project rows hold both.
-     - Rows ``loop_band``, ``loop_saturation``, ``ripple_band``, ``ripple_saturation``, ``atest_leak_band``, ``atest_leak_saturation``, ``iq_band`` and ``iq_saturation``: C3_RESULT Holds.
+     - Rows ``loop_band``, ``loop_saturation``, ``ripple_band``, ``ripple_saturation``, ``atest_leak_band``, ``atest_leak_saturation``, ``iq_band`` and ``iq_saturation``: every row met. The loop points are within 5.6 mV with at least 38.5 mV of margin, the chopped ripple points within 9.2 mV without mismatch and at least 16.4 mV of margin over every sample, the ATEST points within 2.7 mV, and the no-load point within 6.8 mV. Holds.
    * - C4
      - The quiescent-current figure came from a state that never settled, with 154 of 228 uA charging the load.
      - major
      - The ``iq`` transient runs 100 us and averages the last 10 us. The capacitor's current and the VOUT slope are printed, and row ``iq_settled`` holds the capacitor's current under 5 uA.
-     - ``iq`` at tt: C4_RESULT Holds.
+     - ``iq`` at tt: 93.5 uA of VIN current including the 1 uA bias, with 1.4 uA still charging the load in the last 10 us. Holds.
    * - C5, P3
      - The test buffer drives 50 pF and 1 MOhm through the mux with 41.6 to 52.7 deg of margin, and no bench covered it.
      - major
      - The buffered path has its own 1.7 kOhm series resistor, outside the VOUT path.
-     - ``tbuf_ac`` at every corner reading FB, the pass gate and the bias node, row ``test_buffer_stability``: C5_RESULT ``atest_read`` reads all three (row ``atest_read_buffered``, stretch): C5B_RESULT Holds.
+     - ``tbuf_ac`` at every corner reading FB, the pass gate and the bias node, row ``test_buffer_stability``: 72.2 deg at worst (ff_hot, bias node). ``atest_read`` reads all three (row ``atest_read_buffered``, stretch): 20.3 mV at worst, reading the pass gate at tt, against the stretch row's 2 mV, so a buffered reading must be taken as an estimate. Holds.
    * - C6, P2
      - The ATEST leakage reference already had the tester on ATEST, so a standing leak from FB cancelled out.
      - major
      - The reference is a second regulator in the same deck whose mux is detached from VOUT and FB and whose ATEST is open, in both chopper phases.
-     - ``atest_leak`` at ff_hot: C6_RESULT A copy of the bench with 17 nA drawn from FB printed 1.167 mV (``signoff sim`` at ff_hot, before the driver change), so the bench sees such a leak. Leaving out the FB switch's shunt moved the figure by 0.07 uV only, so it is not planted as a fault. Holds.
+     - ``atest_leak`` at ff_hot: 5.9e-4 mV. A copy of the bench with 17 nA drawn from FB printed 1.167 mV (``signoff sim`` at ff_hot, before the driver change), so the bench sees such a leak. Leaving out the FB switch's shunt moved the figure by 0.07 uV only, so it is not planted as a fault. Holds.
    * - C7
      - The clock lines had no wire load in the core, and the bleeder's current at ff_hot was not stated.
      - minor
@@ -180,4 +180,4 @@ The whole regulator, as first-cut transistors, was reviewed netlist by netlist w
      - Dropout was taken with the chopper static, while chopping lowers the amplifier's gain.
      - major
      - ``dropout`` also ramps VIN from 1.7 V down at 8.75 mV/us with chopping, averages VOUT over whole clock periods, and the row takes the larger of the two figures. The chopped figure first came to 300 to 404 mV. The input pair was shortened to 0.35 um, the folding current raised to 16 uA and R_EA lengthened (design note "Chopped gain at 10 mA and near dropout").
-     - ``dropout`` at every corner and temperature: P1_RESULT Holds.
+     - ``dropout`` at every corner and temperature: 233.7 mV at worst (ss_cold, -40 C, the chopped figure), against 99 to 137 mV from the static sweep. Holds.

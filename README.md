@@ -2,16 +2,18 @@
 
 Lonchop is a 1.2 V, 10 mA low-dropout regulator IP for a SKY130 power-management chip. It regulates VOUT to twice a 0.6 V reference from a 1.6 to 1.95 V input over -40 to 105 C, into 470 nF with 20 to 200 mOhm of ESR. Its error amplifier is chopped at 10 MHz, with the modulator at the input pair's gates and a current-mode demodulator at the low-impedance folding nodes, so no switch sits on the amplifier's output and the untrimmed output error holds under mismatch at 1.6 V. A production tester reaches the regulator through a 4:1 mux onto the ATEST pad.
 
-Every block is a first-cut transistor schematic on the SKY130 PDK. Only the error amplifier is laid out, the test controller and the Python model of error and noise are not built, and every figure not yet met stands in `signoff/pending`.
+Every block is a transistor schematic on the SKY130 PDK, and the error amplifier is also laid out and simulated from its extracted netlist in every regulator bench. The test controller and the Python model of error and noise are not built, and every figure not yet met stands in `signoff/pending`.
+
+The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. Only `SIGNOFF PASS`, the last line of a run, is signed off.
 
 ```
             +------------------------------ lonchop_ea -------------------------------+
-VREF --Rs-->| CH1 (gates) -> nfet_01v8_lvt pair -> folding nodes -> CH2 -> PMOS        |
-FB -------->| cascodes -> NMOS cascode mirror -> EO, loaded by R_EA to V_R            |
-            | V_R = VIN - V_SG of a pfet_01v8_lvt replica at the pass device's 1 mA   |
+VREF --Rs-->| CH1 (gates, equalized in the dead time) -> nfet_01v8_lvt pair ->       |
+FB -------->| folding nodes -> CH2 -> PMOS cascodes -> NMOS mirror -> EO, R_EA to VR |
             +--------------------------------------+----------------------------------+
-                                                   | EO
-                                      lonchop_buf (unity gain, rail to rail)
+                                                   | EO                 ^ VR
+                  lonchop_drv: PG = EO + (EO - VIN/2), and VR from a pass-device replica
+                                    at its 1 mA density through a copy of the same network
                                                    | PG
 VIN --------------------------------- lonchop_pass (640 um pfet_01v8_lvt, L 0.35) --- VOUT
                                                                                     |
@@ -26,36 +28,39 @@ FB, PG, BT -> T-switches -> lonchop_buf (test) --------+-> series resistor -> cl
 
 | Block | File | Content |
 |---|---|---|
-| Error amplifier | `spice/lonchop_ea.sp` | Input chopper, lvt pair in weak inversion, PMOS folding sources, current-mode demodulator, PMOS cascodes, NMOS cascode mirror, R_EA to the V_R replica |
+| Error amplifier | `spice/lonchop_ea.sp` | Input chopper with a gate equalizer, lvt pair in weak inversion, PMOS folding sources, current-mode demodulator, PMOS cascodes, NMOS cascode mirror, R_EA to VR |
+| Pass-gate driver | `spice/lonchop_drv.sp` | Two-stage amplifier with a gain of two about VIN/2, the pass-device replica and the VR network |
 | Clock generator | `spice/lonchop_clkgen.sp` | Input gate, cross-coupled NORs with RC-delayed pull-ups for 1.2 to 2.4 ns of dead time, CHOP_DIS holds P1 |
-| Buffer | `spice/lonchop_buf.sp` | Two-stage Miller amplifier with complementary lvt input pairs, EN powers it down; used twice |
+| Test buffer | `spice/lonchop_buf.sp` | Two-stage Miller amplifier with complementary lvt input pairs, EN powers it down |
 | Pass device | `spice/lonchop_pass.sp` | 640 um pfet_01v8_lvt in 1 um fingers, and a leakage bleeder for ff_hot |
-| Divider | `spice/lonchop_div.sp` | Two strings of ten 2.85 x 70 um res_high_po segments |
+| Divider | `spice/lonchop_div.sp` | Two strings of ten 2.85 x 70 um res_high_po segments, 3.6 pF across each |
 | Bias | `spice/lonchop_bias.sp` | Flat mirrors from the 1 uA input, constant-gm core with start-up, bias test node |
-| Test mux | `spice/lonchop_mux.sp` | Decoder, break-before-make drivers, T-switches shunted when off, series res_high_po, MOS clamps |
-| Core | `spice/lonchop_core.sp` | The blocks wired, with MUX_EN, SEL1, SEL0 and CHOP_DIS as pins until the controller exists |
+| Test mux | `spice/lonchop_mux.sp` | Decoder, break-before-make drivers, T-switches shunted when off, series res_high_po (and 1.7 kOhm more on the buffered path), MOS clamps |
+| Core | `spice/lonchop_core.sp` | The blocks wired, 3.6 pF at VREF, with MUX_EN, SEL1, SEL0 and CHOP_DIS as pins until the controller exists |
 
-The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.rst`, and the design failures met so far are in `doc/notes/`.
+The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.rst`, the corner crossings `doc/crossings.md`, and the design failures met so far are in `doc/notes/`.
 
 ## Results
 
-Every figure below is from the schematic, in the whole `signoff run` of commit 6ab65ed, and is the worst over the tt, ss_cold and ff_hot corners that the row runs at. No figure comes from an extracted layout or from the model yet. The datasheet gives each corner.
+Every figure below is from the whole `signoff run` of commit ae7b35a, with the error amplifier simulated from its extracted layout and every other block from its schematic, and is the worst over the tt, ss_cold and ff_hot corners that the row runs at. No figure comes from the model, which is not built. The datasheet gives the conditions.
 
 | Row | Condition | Figure | Limit | Status |
 |---|---|---|---|---|
-| Mean VOUT error | 1 mA, chopping, tt | 4.9 mV | 10 mV | met |
-| Mean VOUT error | 1 mA, chopping, every corner | 25.5 mV at ff_hot | 10 mV | open |
-| Untrimmed error | 1 mA, ss_cold, worst of 30 samples | 1.9 mV | 10 mV | met |
-| Dropout | 10 mA, every corner and temperature | 169 mV | 250 mV | met |
-| Phase margin | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 77.0 deg | 50 deg | met |
-| Unity-gain frequency | the same | 0.53 MHz | 1 MHz | met |
-| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 1.47 mVpp | 3 mVpp | met |
-| ATEST leakage | ff_hot, mux off, ATEST at either rail | 2.1e-6 mV | 1 mV | met |
-| Quiescent current | tt, no load, chopping, ground current | 73.6 uA | 100 uA | met |
-| Start-up settling | 10 us VIN ramp | 29.9 us (ss_cold), none at ff_hot | 100 us | open at ff_hot |
-| Buffer swing, low and high | pass gate as load | 0.049 V and 0.112 V | 0.25 V | met |
-| Buffer phase margin | 0.1 and 10 mA | 55.2 deg | 50 deg | met |
-| Spread, chopped and held | ss_cold, sigma of 30 | 0.81 and 1.97 mV | ratio above 1 | met (ratio 2.43) |
+| Mean VOUT error | 1 mA, chopping, every corner | 0.91 mV (ff_hot) | 10 mV | met |
+| Untrimmed error | 1 mA, ss_cold, worst of 30 samples | 2.84 mV | 10 mV | met |
+| Dropout | 10 mA, every corner and temperature, larger of static and chopped | 233.7 mV (ss_cold, -40 C, chopped) | 250 mV | met |
+| Phase margin | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 68.3 deg (ss_cold) | 50 deg | met |
+| Unity-gain frequency | the same | 0.959 MHz (tt) | 1 MHz | met |
+| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 0.75 mVpp | 3 mVpp | met |
+| ATEST leakage | ff_hot, mux off, ATEST at either rail | 5.9e-4 mV | 1 mV | met |
+| Quiescent current | tt, no load, chopping, VIN current | 93.5 uA | 100 uA | met |
+| Start-up settling | 10 us VIN ramp | 21.2 us (ss_cold) | 100 us | met |
+| Driver swing, low and high | pass gate as load | 0.014 V and 0.012 V | 0.25 V | met |
+| Driver phase margin | 0.1 and 10 mA | 72.9 deg | 50 deg | met |
+| Amplifier gain, extracted | static phases, alone | 35.65 dB (ss_cold), `lonchop_ea.toml` | 34 dB | met |
+| Spread, chopped and held | ss_cold, sigma of 30 | 1.23 and 2.71 mV | ratio above 1 | met (ratio 2.19) |
+| Undershoot (stretch) | 0.1 to 10 mA, 1 us edge | 12.4 mV | 50 mV | met |
+| ATEST reading of VOUT (stretch) | 20 us, 1 MOhm and 50 pF | 1.18 mV | 2 mV | met |
 | Noise, model agreement, controller rows | | not built | | open |
 
 ## Commands
@@ -66,15 +71,16 @@ Every figure below is from the schematic, in the whole `signoff run` of commit 6
 | `make ea_open` | Runs the error amplifier's own open-loop bench by hand |
 | `make layout` | Draws the error amplifier's layout into `build/layout/lonchop_ea.gds` |
 | `make layout_png` | Redraws `doc/lonchop_ea_layout.png` from that GDS |
+| `make crossings` | Runs each block's shortest bench at the corner crossings, outside CI |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib) and prints `signoff/pending`. A whole `signoff run` takes about 20 minutes on 8 cores.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib) and prints `signoff/pending`. A whole `make test` took about 35 minutes on 8 cores in that run, most of it in the 100 us quiescent-current transients and the chopped dropout ramps.
 
 ## Layout
 
 The error amplifier's layout is drawn by `layout/lonchop_ea.tcl`, a Magic script that places the kit's device generators in rows, joins each row's columns and gates to metal 2 straps, and joins the rows with vertical metal 3 trunks. Each group of devices is one short `row` or `resistor` call, so you can follow a change to `spice/lonchop_ea.sp` by editing its nets, fingers or segment count.
 
-The NMOS devices and the resistors sit in one VSS guard ring, and the PMOS devices in one VIN ring over a single n-well, with tap strips between the tall rows. The input pair is drawn in two cross-coupled rows of 14 fingers (ABBA over BAAB) with VSS dummies, and the folding sources and bias units as two-finger units, A B A P B A B over B A B P A B A, with VIN dummies. Both choppers are mirrored about the pair's axis. Some devices are drawn in narrower fingers than the schematic gives, with the same total width: the tail mirror (5 um), the mirror's bottom devices (2 um) and the PMOS cascodes (6 um).
+The NMOS devices and the resistors sit in one VSS guard ring, and the PMOS devices in one VIN ring over a single n-well, with tap strips between the tall rows. The input pair is drawn in two cross-coupled rows of 14 fingers (ABBA over BAAB) with VSS dummies, and the folding sources and bias units as two-finger units, A B A P B A B over B A B P A B A, with VIN dummies. Both choppers are mirrored about the pair's axis. The gate equalizer sits beside the input chopper. Some devices are drawn in narrower fingers than the schematic gives, with the same total width: the tail mirror (5 um), the mirror's bottom devices (2 um) and the PMOS cascodes (12 um).
 
 The estimated wire loads are removed from the schematic, because the extracted netlist carries the real ones. Its wiring on the folding nodes DA and DB is about 68 fF each, against the 10 fF that was estimated, and most of it lies beside the folding sources' gates.
 

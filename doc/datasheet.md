@@ -1,8 +1,8 @@
 # Lonchop datasheet
 
-Lonchop is a 1.2 V, 10 mA low-dropout regulator for a SKY130 power-management chip. A pfet_01v8_lvt pass device of 640 um (L = 0.35 um) is driven by a unity-gain buffer from a chopped folded-cascode error amplifier. The amplifier's gain is set by a res_high_po load R_EA from its output to V_R, the source-gate voltage of a replica of the pass device at its 1 mA density, and its tail current comes from a constant-gm core, so the gain is close to a ratio of like resistors (about 77 at tt). The loop is output-pole dominant on the external 470 nF capacitor.
+Lonchop is a 1.2 V, 10 mA low-dropout regulator for a SKY130 power-management chip. A pfet_01v8_lvt pass device of 640 um (L = 0.35 um) is driven by `lonchop_drv`, a two-stage amplifier with a gain of two about VIN/2, from a chopped folded-cascode error amplifier. The amplifier's gain is set by a res_high_po load R_EA from its output to VR, which the driver derives from a replica of the pass device at its 1 mA density through a copy of its own network, and its tail current comes from a constant-gm core. The loop is output-pole dominant on the external 470 nF capacitor.
 
-Every figure on this page comes from the schematic (no layout exists yet), in the whole `signoff run` of commit 6ab65ed unless a row names another run. None comes from an extracted layout or from the model, which is not built yet.
+Every figure on this page comes from the whole `signoff run` of commit ae7b35a unless a row names another run. The error amplifier is simulated from its extracted layout (capacitance only) and every other block from its schematic. No figure comes from the model, which is not built yet.
 
 ## Pins
 
@@ -32,37 +32,48 @@ CHOP_DIS high holds the chopper in phase 0 (P1 high). With CLK held low the chop
 
 ## Performance
 
-| Figure | Condition | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Mean VOUT error (mV) | 1 mA, chopping | 4.9 | 1.9 | 25.5 (missed) | 10 |
-| Untrimmed error, worst of 30 (mV) | 1 mA, mean of the static phases | 2.9 (a) | 1.9 | | 10 |
-| Error spread, sigma of 30 (mV) | chopped / chopper held | 0.80 / (a) | 0.81 / 1.97 | | |
-| Dropout (mV) | 10 mA, -40 / 27 / 105 C | 152 / 142 / 157 | 156 / 155 / 169 | 151 / 139 / 154 | 250 |
-| Phase margin, least (deg) | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 78.4 | 77.0 | 80.2 | 50 |
-| Unity-gain frequency, most (MHz) | 0.1 to 10 mA, 20 and 200 mOhm | 0.53 | 0.48 | 0.51 | 1 |
-| Chopping ripple, worst of 10 (mVpp) | 10 mA, 200 mOhm | 0.75 | 1.47 | 0.69 | 3 |
-| VOUT shift from ATEST (mV) | mux off, ATEST at 0 or VIN, 0.1 mA | | | 2.1e-6 | 1 |
-| Quiescent (ground) current (uA) | no load, chopping | 73.6 | | | 100 |
-| Start-up settling (us) | 10 us VIN ramp, 1.2 kOhm | 20.2 | 29.9 | not settled | 100 |
-| Load-step undershoot (mV) | 0.1 to 10 mA, 1 us edge | 38.2 | 53.8 | 73.6 | 50 (stretch) |
-| ATEST reading error (mV) | VOUT, 20 us after selecting, 1 MOhm and 50 pF | 0.86 | 1.19 | 0.72 | 2 (stretch) |
+Each figure is the worst over the corners that the row runs at (tt, ss_cold and ff_hot unless the condition names one), with the corner where it falls.
 
-(a) from `signoff sim signoff/lonchop.toml dc_error --corner tt`, 30 samples: worst 2.9 mV, sigma 0.80 mV.
+| Figure | Condition | Worst | Where | Limit |
+|---|---|---|---|---|
+| Mean VOUT error (mV) | 1 mA, chopping | 0.91 | ff_hot (tt 0.43) | 10 |
+| Chopped minus static mean VOUT (mV) | 1 mA, 10 kOhm reference source | 0.20 | ss_cold | 1 (project row) |
+| Untrimmed error, worst of 30 (mV) | ss_cold, 1 mA, mean of the static phases | 2.84 | sample 29 | 10 |
+| Error spread, sigma of 30 (mV) | ss_cold, chopped / chopper held | 1.23 / 2.71 | | ratio above 1 |
+| Static VOUT error (mV) | no load to 10 mA, mean of the phases | 5.57 | ss_cold, 10 mA | 10 (project row) |
+| Chopped VOUT error (mV) | 10 mA, 200 mOhm, no mismatch | 9.23 | ss_cold | 10 (project row) |
+| Dropout (mV) | 10 mA, -40 / 27 / 105 C, larger of static and chopped | 233.7 | ss_cold, -40 C, chopped | 250 |
+| Phase margin (deg) | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 68.3 | ss_cold, 10 mA, 20 mOhm | 50 |
+| Unity-gain frequency (MHz) | the same | 0.959 | tt, 10 mA, 200 mOhm | 1 |
+| Chopping ripple, worst of 10 (mVpp) | 10 mA, 200 mOhm | 0.75 | tt | 3 |
+| VOUT shift from ATEST (mV) | mux off, ATEST at 0 or VIN, 0.1 mA, ff_hot | 5.9e-4 | ff_hot | 1 |
+| Quiescent current (uA) | tt, no load, chopping, VIN current with the bias | 93.5 | tt | 100 |
+| Start-up settling (us) | 10 us VIN ramp, 1.2 kOhm | 21.2 | ss_cold | 100 |
+| Driver swing, low / VIN - high (V) | pass gate as load | 0.014 / 0.012 | ff_hot / ss_cold | 0.25 |
+| Driver phase margin (deg) | 0.1 and 10 mA | 72.9 | ff_hot, 10 mA | 50 |
+| Test buffer phase margin (deg) | FB, pass gate, bias node, 1 MOhm and 50 pF | 72.2 | ff_hot, bias node | 50 (project row) |
+| Amplifier gain, extracted (dB) | alone, both static phases | 35.65 | ss_cold | 34 |
+| Load-step undershoot (mV) | 0.1 to 10 mA, 1 us edge | 12.4 | ss_cold | 50 (stretch) |
+| ATEST reading of VOUT (mV) | 20 us after selecting, 1 MOhm and 50 pF | 1.18 | ss_cold | 2 (stretch) |
+| ATEST reading through the test buffer (mV) | FB, pass gate, bias node, tt | 20.3 | pass gate | 2 (stretch, missed) |
+
+The dropout rows are the chopped figure at every corner and temperature. The static sweep gave 99 to 137 mV and the chopped ramp 156 to 234 mV.
 
 ![Loop gain at tt](loop_gain.png)
 
 ![Start-up](startup.png)
 
-The two plots are drawn by `doc/plots.py` from the waveforms of the same run.
+![Dropout](dropout.png)
 
-## Operation at light load and at ff_hot
+The three plots are drawn by `doc/plots.py` from the waveforms of the same run. The layout of the amplifier is shown in `lonchop_ea_layout.png`.
 
-The pass device leaks about 180 uA at ff_hot with its gate at VIN. A bleeder inside `lonchop_pass` senses that leakage with a 1/80 copy and sinks a matching current from VOUT, so the loop can hold 0.1 mA there. Even so, at ff_hot and 0.1 mA the amplifier output sits only 69 mV below VIN, its output branch leaves saturation, and VOUT rises to about 1.246 V in a static phase (`loop_ac` at ff_hot, 0.1 mA, 200 mOhm), and to 1.270 V with the divider as the only load. At ff_hot and 1 mA with chopping, VOUT is 25.5 mV high. Both stand open in `signoff/pending`.
+## Conditions of use
 
-At no load the loop crosses unity near 2 kHz. At tt, VOUT sat 21 mV above 1.2 V and was still rising at 0.3 mV/us at the end of the `iq` run, because the chopping ripple on the pass gate near the top of its range lifts the mean pass current. You should expect VOUT to rise at no load, and you should keep at least 0.1 mA of load on it.
-
-The DC load regulation at tt, in a static phase, is 1.206 V at 0.1 mA, 1.201 V at 1 mA and 1.191 V at 10 mA (`loop_ac` operating points). This is the intended consequence of the resistive amplifier load, whose gain of about 77 leaves the amplifier output's distance from V_R divided by 77 at the input.
+- The pass device leaks about 180 uA at ff_hot with its gate at VIN. A bleeder inside `lonchop_pass` senses that leakage and sinks about 298 uA from VOUT at ff_hot, 2.4 uA at tt and under 1 nA at ss_cold (a scratch operating-point bench, `signoff sim` at each corner). Because of it, the quiescent current at ff_hot is 414 uA, against 93.5 uA at tt.
+- At no load the loop crosses unity near 10 kHz, so VOUT takes about 100 us to settle after chopping starts. It settles 6.8 mV high at tt with no load, and no minimum load is needed.
+- The static load regulation comes from the amplifier's finite gain: VOUT is 5 to 6 mV high at no load and 5 to 6 mV low at 10 mA, and chopping adds up to 3.7 mV at 10 mA.
+- A reading of FB, the pass gate or the bias node on ATEST goes through the test buffer and its 1.7 kOhm resistor, and can be 20 mV off at the pass gate. Use it as an estimate.
 
 ## Not yet done
 
-The test controller, the Python model of error and noise (and with it the noise figure), the amplifier's layout and extracted simulation, and the reference-input filter are not built. The untrimmed error row is judged on the schematic until the layout exists. The full list, with the best figure of every row not yet met, is `signoff/pending`.
+The test controller, the Python model of error and noise (and with it the noise figure), and the reference-input filter are not built. The full list, with the best figure of every row not yet met, is `signoff/pending`.

@@ -17,7 +17,7 @@ so the full pass-gate range from VSS to VIN maps onto EO within VIN/4 to 3 VIN/4
 | Gain G | 2 |
 | Feedback network | arms of ten 0.35 x 60 um res_high_po units to VIN and VSS (0.61 MOhm each at tt), R2 of five units, 0.08 pF across R2 |
 | V_R network | a copy of the feedback network from the replica node to VR, 155 kOhm Thevenin |
-| R_EA | two units (was six) in series with the V_R network, amplifier gain 49 to 61 |
+| R_EA | two units (was six) in series with the V_R network, amplifier gain 49 to 61; later three 50 um segments, see "Chopped gain at 10 mA and near dropout" |
 | Replica sink | 2.5 uA in `lonchop_bias`; the V_R network draws 0.3 to 1.3 uA more from the replica node |
 | NMOS cascode bias | 4 uA in `lonchop_bias` (was 2 uA) |
 
