@@ -11,3 +11,7 @@ At no load the loop crosses unity near 2 kHz, so it settles over milliseconds, a
 ## Fix
 
 The `iq` bench measures ground current: the VIN current less the current into the load capacitor, through an ammeter in series with it. It also prints the raw VIN current (`vin_current_ua`), the capacitor's share and the VOUT drift. At tt it printed 73.6 uA against the 100 uA limit. The rise of VOUT at no load is a real effect of the regulator, and the datasheet states it.
+
+## Later fix
+
+The ground-current definition was dropped once the pass-gate driver and the chopper's input network were in, because the specification's row is the VIN current with the 1 uA bias. The no-load loop crosses unity near 10 kHz, so the `iq` transient now runs 100 us from the static operating point and averages the last 10 us. In the whole `signoff run` of commit ae7b35a it printed 93.5 uA at tt, with 1.4 uA still charging the load capacitor (row `iq_settled`, at most 5 uA) and VOUT 6.8 mV above 1.2 V.
