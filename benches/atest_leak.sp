@@ -11,7 +11,7 @@ RATEST atestf atest 10
 * reference regulator, its mux detached from VOUT and FB and its ATEST open
 RREFD vrefs vrefd 10k
 IBIASD vin ibiasd 1u
-XREF vin 0 voutd voutd vrefd clk ibiasd atestd mux_en sel1 sel0 chop_dis lonchop_core_detached
+XREF vin 0 voutd voutd vrefd clk ibiasd atestd 0 0 0 0 lonchop_core_detached
 ILOADD voutd 0 {iload}
 
 .save v(vout) v(voutd) v(vin) v(xdut.eo)

@@ -1,16 +1,19 @@
 Lonchop ATEST readout into the tester load
-.include harness.inc
-.param iload=1e-3 mux_en=1 select=0
-.param sel1={floor(select/2)} sel0={select-2*floor(select/2)}
+.include harness_top.inc
+.include tester.inc
+.param iload=1e-3 select=0
+.param test_command={8 + 2*select}
 
-* select 0 reads VOUT directly, 1 to 3 read FB, the pass gate and the bias test node through the test buffer
-.save v(vout) v(atest) v(xdut.fb) v(xdut.pg) v(xdut.bt)
-.tran 0.5n 22u 0 1n
-.meas tran vout_at find v(vout) at=21u
-.meas tran fb_at find v(xdut.fb) at=21u
-.meas tran pg_at find v(xdut.pg) at=21u
-.meas tran bt_at find v(xdut.bt) at=21u
-.meas tran atest_at find v(atest) at=21u
+* select 0 reads VOUT directly, 1 to 3 read FB, the pass gate and the bias test node through the
+* test buffer; the command register loads at the frame's 16th TSCK edge, 1.65 us in
+.save v(vout) v(atest) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en)
+.tran 0.5n 21.7u 0 1n
+.meas tran vout_at find v(vout) at=21.65u
+.meas tran fb_at find v(xdut.xcore.fb) at=21.65u
+.meas tran pg_at find v(xdut.xcore.pg) at=21.65u
+.meas tran bt_at find v(xdut.xcore.bt) at=21.65u
+.meas tran atest_at find v(atest) at=21.65u
+.meas tran mux_en_v find v(xdut.mux_en) at=21.65u
 .meas tran selected_at param='select == 0 ? vout_at : select == 1 ? fb_at : select == 2 ? pg_at : bt_at'
 .meas tran error_mv param='abs(atest_at-selected_at)*1000'
 .end

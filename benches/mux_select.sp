@@ -1,0 +1,70 @@
+Lonchop test mux selection through the controller
+.include harness_top.inc
+.include frame.inc
+.param iload=1e-3
+
+* tester: reset released, then VOUT, FB, PG and BT selected in turn, then a frame with a wrong key
+VRST rsts 0 PWL(0 0 50n 0 52n {vdd})
+RRST rsts rst_n 1k
+XF0 sck0 sdi0 0 0 tester_frame command=8 start=100n level={vdd}
+XF1 sck1 sdi1 sck0 sdi0 tester_frame command=10 start=4.1u level={vdd}
+XF2 sck2 sdi2 sck1 sdi1 tester_frame command=12 start=8.1u level={vdd}
+XF3 sck3 sdi3 sck2 sdi2 tester_frame command=14 start=12.1u level={vdd}
+XF4 sck4 sdi4 sck3 sdi3 tester_frame command=8 key=164 start=16.1u level={vdd}
+RSCK sck4 tsck 1k
+RSDI sdi4 tsdi 1k
+
+.save v(atest) v(vout) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en) v(xdut.xcore.tb_en)
+.control
+tran 0.5n 20u 0 1n
+
+* read ATEST and the four nodes at the end of each frame's window
+let wrong = 0
+let worst_mv = 0
+foreach select 0 1 2 3
+  let sample_time = 4u*$select + 4u
+  meas tran a find v(atest) at=$&sample_time
+  meas tran n0 find v(vout) at=$&sample_time
+  meas tran n1 find v(xdut.xcore.fb) at=$&sample_time
+  meas tran n2 find v(xdut.xcore.pg) at=$&sample_time
+  meas tran n3 find v(xdut.xcore.bt) at=$&sample_time
+  let nodes = vector(4)
+  let nodes[0] = n0
+  let nodes[1] = n1
+  let nodes[2] = n2
+  let nodes[3] = n3
+  let distance = abs(nodes - a)
+  let error_mv = 1000*distance[$select]
+  let nearest = 1
+  if distance[0] < distance[$select]
+    let nearest = 0
+  end
+  if distance[1] < distance[$select]
+    let nearest = 0
+  end
+  if distance[2] < distance[$select]
+    let nearest = 0
+  end
+  if distance[3] < distance[$select]
+    let nearest = 0
+  end
+  if error_mv > 50
+    let nearest = 0
+  end
+  if nearest eq 0
+    let wrong = wrong + 1
+  end
+  let worst_mv = max(worst_mv, error_mv)
+  let node_v = nodes[$select]
+  echo "mux_select: select $select reads $&a V at ATEST, the node is at $&node_v V"
+end
+
+* the wrong key must leave the mux off
+meas tran mux_en_after find v(xdut.mux_en) at=19.9u
+meas tran tb_en_after find v(xdut.xcore.tb_en) at=19.9u
+let off_level = max(mux_en_after, tb_en_after)
+echo "wrong_selects = $&wrong"
+echo "select_error_mv = $&worst_mv"
+echo "off_level_v = $&off_level"
+.endc
+.end
