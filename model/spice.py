@@ -104,11 +104,15 @@ def run_deck(deck, expected, timeout=900):
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
-    failures = [line for line in (result.stdout + result.stderr).splitlines()
-                if FAILURE.search(line) and not FIGURE.match(line)]
-    if failures:
-        raise SimulationError(f"{deck}: {failures[0].strip()} (see {log})")
+    check_log(result.stdout + result.stderr, f"{deck} (see {log})")
     return parse_figures(result.stdout, expected)
+
+
+def check_log(text, where):
+    """Fail on the first ngspice error, failed measure or convergence failure in a log."""
+    for line in text.splitlines():
+        if FAILURE.search(line) and not FIGURE.match(line):
+            raise SimulationError(f"{where}: {line.strip()}")
 
 
 def read_raw(path):
