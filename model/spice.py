@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+PARAM = re.compile(r"^\s*\.param\s", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=")
+ASSIGNMENT_ITEM = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s]+)")
 LIBRARY = re.compile(r"^\s*\.lib\s+\S+\s+\S+", re.IGNORECASE)
 FAILURE = re.compile(r"^\s*error\b|\berror:|\bmeas\w*\b.*\bfail|singular matrix|timestep too small"
                      r"|simulation\(s\) aborted|iteration limit|no convergence", re.IGNORECASE)
@@ -59,12 +62,33 @@ def mismatch_header(header_text, seed):
     return text
 
 
+def header_parameters(header_text):
+    return {name.lower() for line in header_text.splitlines() if PARAM.match(line)
+            for name in ASSIGNMENT.findall(line)}
+
+
+def drop_parameters(lines, names):
+    """Remove a deck's own values of the parameters that the corner's header sets, such as vdd."""
+    kept = []
+    for line in lines:
+        if PARAM.match(line):
+            items = ASSIGNMENT_ITEM.findall(line)
+            assignments = [item for item in items if item[0].lower() not in names]
+            if not assignments:
+                continue
+            if len(assignments) < len(items):
+                line = ".param " + " ".join(f"{name}={value}" for name, value in assignments)
+        kept.append(line)
+    return kept
+
+
 def write_deck(template, folder, header_text, netlist_text):
     """Write a template as a runnable deck: title, header, cells, then the template's body."""
     template = Path(template)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body = flatten(template, defined_subcircuits(netlist_text))
+    body = body[:1] + drop_parameters(body[1:], header_parameters(header_text))
     title, rest = body[0], body[1:]
     deck = folder / template.name
     deck.write_text("\n".join([title, header_text.rstrip(), netlist_text.rstrip(), *rest]) + "\n")

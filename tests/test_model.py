@@ -209,3 +209,11 @@ def test_read_truncated_raw_fails(tmp_path):
     write_raw(path, ["frequency", "onoise_spectrum"], [[10.0, 1e-6], [100.0, 2e-7]], truncate=8)
     with pytest.raises(spice.SimulationError):
         spice.read_raw(path)
+
+
+def test_header_parameters_replace_the_deck_values():
+    names = spice.header_parameters((CASES / "header.spice").read_text())
+    assert "vdd" in names
+    lines = spice.drop_parameters([".param vdd=1.8 chop_phase=0", ".param vdd=1.8", ".param ramp=1u clk_level={vdd}"],
+                                  names)
+    assert lines == [".param chop_phase=0", ".param ramp=1u clk_level={vdd}"]
