@@ -27,15 +27,17 @@ The chopping residual comes from a 10 us transient of the whole regulator that s
 
 ### Mismatch
 
-The same two block decks run again at five fixed seeds (101 to 105), with the header's mismatch switch set. The bench prints the spread of the five static errors (`spread_mv`) and the predicted worst error (`worst_error_mv`), which is the largest |static error| of the five plus |residual|. The project row `model_output_error` holds `worst_error_mv` to the specification's 10 mV limit. Note that a block deck draws its own mismatch, so a seed of the model is not the same sample as that seed in the transistor benches. Only the spread compares.
+The same two block decks run again at five fixed seeds (101 to 105), with the header's mismatch switch set. The bench prints the spread of the five static errors (`spread_mv`) and the predicted worst error (`worst_error_mv`), which is the largest |static error| of the five plus |residual|. The project row `model_output_error` holds `worst_error_mv` to the specification's 10 mV limit. Note that a block deck draws its own mismatch, so a seed of the model is not the same sample as that seed in the transistor benches. Only the spread compares. The five seeds give a spread of 0.69 to 0.71 mV, against a sigma of 1.19 mV over 30 samples of the `dc_error` bench at tt. A sigma from five samples can lie anywhere from about 0.6 to 2.9 times the true one, so the two are not yet shown to differ.
 
 ### Agreement with the transistors
 
 The same bench also runs `benches/dc_error.sp` unchanged on the whole regulator and prints `dc_error_delta_mv`, the difference of the signed static errors. The row `model_agreement` allows 1 mV.
 
-| Corner | Model (mV) | Transistors (mV) | Delta (mV) | Offset | Finite gain | Residual | Spread | Worst |
+Every figure in the table is in mV, from `signoff sim signoff/lonchop.toml model --corner tt` and `--corner ss_cold,ff_hot`, with the amplifier extracted and the other blocks from their schematics.
+
+| Corner | Model | Transistors | Delta | Offset | Finite gain | Residual | Spread | Worst |
 |---|---|---|---|---|---|---|---|---|
-| tt | | | | | | | | |
+| tt | 0.5028 | 0.5016 | 0.0012 | 0.070 | 0.433 | -0.069 | 0.713 | 1.352 |
 | ss_cold | -0.0805 | -0.0811 | 0.0006 | 0.0218 | -0.1023 | -0.197 | 0.687 | 1.076 |
 | ff_hot | 0.9264 | 0.9251 | 0.0013 | 0.237 | 0.689 | -0.018 | 0.646 | 1.607 |
 
@@ -48,6 +50,8 @@ With no mismatch the divider term is zero and the two static phases agree, in th
 The pair's flicker is removed device by device. ngspice writes each device's noise terms into the `noise1` plot (the `.1overf` term of each BSIM4 device), and the bench subtracts in power the `.1overf` terms of the pair's fingers, which it finds in the extracted amplifier as the lvt nfets gated by GA or GB with TAIL on a terminal (28 fingers). This touches no model parameter, so no other device that shares the pair's model bin changes. The per-device terms add in power to ngspice's total within rounding, and the bench's own integral of the total agrees with ngspice's `onoise_total` to 0.1 %.
 
 The bench fails if the divider's poly resistors give no noise (it prints `divider_uvrms`), if the netlist holds a g5v0d10v5 device, whose thermal noise the kit gives negative when it is on, or if the run used KLU. None of the blocks uses a g5v0d10v5 device.
+
+The figures below are in uVrms, from `signoff sim signoff/lonchop.toml noise_model` at each corner.
 
 | Corner | `noise_uvrms` | With the pair's flicker | Divider | Reference source |
 |---|---|---|---|---|
