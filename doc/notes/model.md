@@ -27,7 +27,7 @@ The chopping residual comes from a 10 us transient of the whole regulator that s
 
 ### Mismatch
 
-The same two block decks run again at five fixed seeds (101 to 105), with the header's mismatch switch set. The bench prints the spread of the five static errors (`spread_mv`) and the predicted worst error (`worst_error_mv`), which is the largest |static error| of the five plus |residual|. The project row `model_output_error` holds `worst_error_mv` to the specification's 10 mV limit. Note that a block deck draws its own mismatch, so a seed of the model is not the same sample as that seed in the transistor benches. Only the spread compares. The five seeds give a spread of 0.69 to 0.71 mV, against a sigma of 1.19 mV over 30 samples of the `dc_error` bench at tt. A sigma from five samples can lie anywhere from about 0.6 to 2.9 times the true one, so the two are not yet shown to differ.
+The same two block decks run again at five fixed seeds (101 to 105), with the header's mismatch switch set. The bench prints the spread of the five static errors (`spread_mv`) and the predicted worst error (`worst_error_mv`), which is the largest |static error| of the five plus |residual|. The project row `model_output_error` holds `worst_error_mv` to the specification's 10 mV limit. Note that a block deck draws its own mismatch, so a seed of the model is not the same sample as that seed in the transistor benches. Only the spread compares. The five seeds give a spread of 0.65 to 0.71 mV, against a sigma of 1.19 mV over 30 samples of the `dc_error` bench at tt. A sigma from five samples can lie anywhere from about 0.6 to 2.9 times the true one, so the two are not yet shown to differ.
 
 ### Agreement with the transistors
 
@@ -66,7 +66,7 @@ The largest contributors are the four 2 um fingers of the amplifier's NMOS mirro
 
 ## Planted fault
 
-`tests/faults/divider_lower_string_short.patch` leaves the divider's lower string one segment short, so k becomes 19/9 and VOUT sits about 67 mV high. The `[[fault]]` entry expects it to fail `model_output_error`.
+`tests/faults/divider_lower_string_short.patch` leaves the divider's lower string one segment short, so k becomes 19/9 and VOUT sits about 67 mV high. The `[[fault]]` entry expects it to fail `model_output_error`. In the faulted copy that row read 67.4 to 68.2 mV at the three corners, from `signoff run signoff/lonchop.toml --only faults -j 2`. That run was stopped before its clean pass had finished, because the clean pass simulates every row of the specification. On the clean project the row reads 1.08 to 1.61 mV.
 
 ## Problems met
 
