@@ -125,6 +125,41 @@ def amplifier_devices(netlist):
     return devices
 
 
+def amplifier_resistors(netlist):
+    """Resistors of lonchop_ea in the netlist: instance name to its two terminals."""
+    resistors = {}
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "lonchop_ea"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "xX" and len(words) >= 5 and "res_" in words[4].lower():
+            resistors[words[0].lower()] = (words[1].lower(), words[2].lower())
+    return resistors
+
+
+def resistor_chain(resistors, start, end):
+    """Instances of the resistor string from one net to another (R_EA runs from EO to VR)."""
+    chain, net, previous = [], start, None
+    for _ in range(len(resistors)):
+        steps = [name for name, nets in resistors.items() if net in nets and name != previous]
+        if len(steps) != 1:
+            break
+        previous = steps[0]
+        chain.append(previous)
+        first, second = resistors[previous]
+        net = second if first == net else first
+        if net == end:
+            return chain
+    raise spice.SimulationError(f"no single resistor string from {start} to {end} in lonchop_ea")
+
+
 def pair_devices(netlist):
     """The input pair's fingers: lvt nfets gated by GA or GB with a drain or source on TAIL."""
     return [name for name, (model, drain, gate, source) in amplifier_devices(netlist).items()
@@ -189,6 +224,12 @@ def run_noise():
     divider = equations.integrate_noise(frequency, np.sqrt(divider_power)) * 1e6
     if not np.isfinite(divider) or divider <= 0:
         raise spice.SimulationError(f"the divider's poly resistors give {divider} uVrms of noise")
+    load = resistor_chain(amplifier_resistors(netlist), "eo", "vr")
+    load_power = sum(value ** 2 for device, value in contributions.items()
+                     if any(device.startswith(f"r.xdut.xea.{name}.") for name in load))
+    rea = float(np.sqrt(load_power))
+    if not np.isfinite(rea) or rea <= 0:
+        raise spice.SimulationError(f"R_EA's poly resistors give {rea} uVrms of noise")
 
     noise = equations.integrate_noise(frequency, estimate) * 1e6
     with_flicker = equations.integrate_noise(frequency, total) * 1e6
@@ -211,6 +252,7 @@ def run_noise():
     figure("noise_with_pair_flicker_uvrms", with_flicker)
     figure("ngspice_total_uvrms", printed["total_uvrms"])
     figure("divider_uvrms", divider)
+    figure("rea_uvrms", rea)
     figure("vout_v", printed["vout_v"])
     return 0
 

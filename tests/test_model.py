@@ -217,3 +217,11 @@ def test_header_parameters_replace_the_deck_values():
     lines = spice.drop_parameters([".param vdd=1.8 chop_phase=0", ".param vdd=1.8", ".param ramp=1u clk_level={vdd}"],
                                   names)
     assert lines == [".param chop_phase=0", ".param ramp=1u clk_level={vdd}"]
+
+
+def test_load_resistor_chain():
+    resistors = bench.amplifier_resistors((CASES / "ea_netlist.spice").read_text())
+    assert bench.resistor_chain(resistors, "eo", "vr") == ["x34", "x53", "x105"]
+    assert bench.resistor_chain(resistors, "vr", "eo") == ["x105", "x53", "x34"]
+    with pytest.raises(spice.SimulationError):
+        bench.resistor_chain(resistors, "eo", "vin")

@@ -8,6 +8,9 @@ X20 gb P2B gm VSS sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=
 X29 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.58 as=0 ps=0 w=10 l=0.35
 X2 VSS x nb VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=2
 X34 net_1 EO VSS sky130_fd_pr__res_high_po_0p35 l=50
+X53 net_1 net_2 VSS sky130_fd_pr__res_high_po_0p35 l=50
+X105 VR net_2 VSS sky130_fd_pr__res_high_po_0p35 l=50
+X36 net_3 nbd VSS sky130_fd_pr__res_high_po_0p35 l=60
 .ends lonchop_ea
 .subckt lonchop_buf VIN VSS INP INN OUT EN IB
 XM12 x ga tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2

@@ -49,15 +49,15 @@ With no mismatch the divider term is zero and the two static phases agree, in th
 
 The pair's flicker is removed device by device. ngspice writes each device's noise terms into the `noise1` plot (the `.1overf` term of each BSIM4 device), and the bench subtracts in power the `.1overf` terms of the pair's fingers, which it finds in the extracted amplifier as the lvt nfets gated by GA or GB with TAIL on a terminal (28 fingers). This touches no model parameter, so no other device that shares the pair's model bin changes. The per-device terms add in power to ngspice's total within rounding, and the bench's own integral of the total agrees with ngspice's `onoise_total` to 0.1 %.
 
-The bench fails if the divider's poly resistors give no noise (it prints `divider_uvrms`), if the netlist holds a g5v0d10v5 device, whose thermal noise the kit gives negative when it is on, or if the run used KLU. None of the blocks uses a g5v0d10v5 device.
+The bench fails if the divider's poly resistors or R_EA give no noise (it prints `divider_uvrms` and `rea_uvrms`, R_EA being the resistor string from EO to V_R in the amplifier's netlist), if the netlist holds a g5v0d10v5 device, whose thermal noise the kit gives negative when it is on, or if the run used KLU. None of the blocks uses a g5v0d10v5 device.
 
 The figures below are in uVrms, from `signoff sim signoff/lonchop.toml noise_model` at each corner.
 
-| Corner | `noise_uvrms` | With the pair's flicker | Divider | Reference source |
-|---|---|---|---|---|
-| tt | 38.18 | 38.47 | 16.28 | 8.14 |
-| ss_cold | 37.37 | 37.58 | 14.99 | 7.18 |
-| ff_hot | 36.78 | 37.21 | 17.32 | 9.13 |
+| Corner | `noise_uvrms` | With the pair's flicker | Divider | Reference source | R_EA |
+|---|---|---|---|---|---|
+| tt | 38.18 | 38.47 | 16.28 | 8.14 | 0.47 |
+| ss_cold | 37.37 | 37.58 | 14.99 | 7.18 | 0.48 |
+| ff_hot | 36.78 | 37.21 | 17.32 | 9.13 | 0.47 |
 
 The largest contributors are the four 2 um fingers of the amplifier's NMOS mirror bottom devices (XMNA and XMNB, 14 to 15.6 uVrms each, mostly flicker), then the reference's 10 kOhm source and the divider's segments. The amplifier block gives 31 to 33 uVrms in all. The spectrum is plotted in `doc/noise.png`, which you can redraw from a run folder:
 
