@@ -3,8 +3,8 @@ Lonchop output noise at 10 mA with the chopper static
 .param iload=10e-3 chop=0 chop_phase=0 vac=1
 
 .control
-* take the noise with VPROBE as the input, because a source without an AC value
-* makes the noise analysis skip gmin stepping and its operating point then fails
+* take the noise with VPROBE as the input
+* With VREFS, which has no AC value, as the input, the noise analysis's own operating point did not converge.
 op
 let vout_v = v(vout)
 print vout_v
