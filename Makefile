@@ -42,3 +42,19 @@ pytest:
 
 signoff: layout
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+
+# Test controller
+.PHONY: tctl flow controller_sim
+
+# Build the routed controller and its SPICE netlist
+flow:
+	flow/flow.sh
+
+# The regulator's gate-level benches need the controller's netlist
+signoff: flow
+
+# Run the controller's three benches at the typical corner
+controller_sim: flow
+	signoff sim signoff/lonchop.toml controller_sim controller_reset controller_flow --corner tt -j 2 --out build/tctl_sim
+
+tctl: controller_sim
