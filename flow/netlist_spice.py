@@ -336,6 +336,7 @@ def convert(verilog_text, cells, top=None, port_order=DEFAULT_PORTS, source="net
     lines = []
     dropped = {}
     warnings = []
+    instance_names = set()
     for cell, instance, pins, line_number in instances:
         if cell not in cells:
             raise NetlistError(f"line {line_number}: cell {cell} ({instance}) is not in the cell library")
@@ -356,7 +357,15 @@ def convert(verilog_text, cells, top=None, port_order=DEFAULT_PORTS, source="net
                 nodes.append(floating)
             else:
                 nodes.append(node(pins[pin]))
-        lines.append(f"X{spice_name(instance)} {' '.join(nodes)} {cell}")
+        # Keep instance names unique once sanitised
+        base = f"X{spice_name(instance)}"
+        name = base
+        suffix = 1
+        while name.lower() in instance_names:
+            name = f"{base}_{suffix}"
+            suffix += 1
+        instance_names.add(name.lower())
+        lines.append(f"{name} {' '.join(nodes)} {cell}")
 
     # Write the subcircuit
     out = [
