@@ -9,6 +9,8 @@ import sys
 POWER_PINS = {"VPWR": "VIN", "VPB": "VIN", "VGND": "VSS", "VNB": "VSS"}
 DEFAULT_PORTS = "RST_N TSCK TSDI MUX_EN SEL1 SEL0 CHOP_DIS"
 DEVICE_PREFIXES = ("X", "M", "R", "C", "D", "Q", "L")
+TIE_CELL = re.compile(r"sky130_fd_sc_hd__conb_\d+$")
+TIE_PINS = {"HI": "VIN", "LO": "VSS"}
 
 
 class NetlistError(Exception):
@@ -311,6 +313,29 @@ def convert(verilog_text, cells, top=None, port_order=DEFAULT_PORTS, source="net
         else:
             alias[a] = b
 
+    # Tie cells become rail connections. Their poly resistors are
+    # sky130_fd_pr__res_generic_po, which the kit's combined models lack.
+    ties = 0
+    for cell, instance, pins, line_number in instances:
+        if not TIE_CELL.match(cell):
+            continue
+        ties += 1
+        for pin, rail in TIE_PINS.items():
+            bit = pins.get(pin)
+            if bit is None:
+                continue
+            if bit[0] != "net":
+                raise NetlistError(f"line {line_number}: {instance}.{pin} is tied to a constant")
+            root = find(bit[1])
+            if root in ("VIN", "VSS"):
+                if root != rail:
+                    raise NetlistError(f"line {line_number}: {instance}.{pin} shorts VIN to VSS")
+            elif root in port_map:
+                shorts.append((root, rail))
+                alias[root] = rail
+            else:
+                alias[root] = rail
+
     used_names = {name.lower() for name in order} | {"vin", "vss"}
     node_names = {}
 
@@ -338,6 +363,8 @@ def convert(verilog_text, cells, top=None, port_order=DEFAULT_PORTS, source="net
     warnings = []
     instance_names = set()
     for cell, instance, pins, line_number in instances:
+        if TIE_CELL.match(cell):
+            continue
         if cell not in cells:
             raise NetlistError(f"line {line_number}: cell {cell} ({instance}) is not in the cell library")
         cell_pins, devices = cells[cell]
@@ -376,6 +403,8 @@ def convert(verilog_text, cells, top=None, port_order=DEFAULT_PORTS, source="net
     if dropped:
         listed = ", ".join(f"{cell} ({count})" for cell, count in sorted(dropped.items()))
         out.append(f"* Dropped, no devices in the cell library: {listed}")
+    if ties:
+        out.append(f"* Tie cells on the rails: {ties}")
     out.append(f"* Cell instances: {len(lines)}")
     out.append("")
     out.append(f".subckt {top or 'lonchop_tctl'} VIN VSS {' '.join(order)}")

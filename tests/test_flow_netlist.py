@@ -50,7 +50,16 @@ def test_known_answer(tmp_path):
     assert lines["Xq_reg_1"] == "Xq_reg_1 TSCK n1 RST_N VSS VSS VIN VIN MUX_EN sky130_fd_sc_hd__dfrtp_1"
     assert lines["Xu_nand"] == "Xu_nand TSDI MUX_EN VSS VSS VIN VIN n1 sky130_fd_sc_hd__nand2_1"
     assert lines["Xu_aoi"] == "Xu_aoi MUX_EN VIN n1 VSS VSS VIN VIN SEL1 sky130_fd_sc_hd__a21oi_1"
-    assert lines["Xu_tie"] == "Xu_tie VSS VSS VIN VIN nc_u_tie_HI tie_lo sky130_fd_sc_hd__conb_1"
+
+
+def test_tie_cells_on_rails(tmp_path):
+    result, output = run("tctl_small.v", tmp_path)
+    assert result.returncode == 0
+    lines = instance_lines(output.read_text())
+
+    # Replace the tie cell by the rail it ties to
+    assert "Xu_tie" not in lines
+    assert lines["Xu_buf"] == "Xu_buf VSS VSS VSS VIN VIN CHOP_DIS sky130_fd_sc_hd__buf_1"
     assert lines["Vshort0"] == "Vshort0 SEL0 VSS 0"
 
 
@@ -62,7 +71,7 @@ def test_cells_without_devices(tmp_path):
     # Keep the decap, drop the tap and the filler
     assert lines["XDECAP_0"] == "XDECAP_0 VSS VSS VIN VIN sky130_fd_sc_hd__decap_3"
     assert "XTAP_0" not in lines and "XFILLER_0" not in lines
-    assert sum(name.startswith("X") for name in lines) == 6
+    assert sum(name.startswith("X") for name in lines) == 5
 
 
 def test_unknown_cell_fails(tmp_path):
