@@ -57,4 +57,10 @@ signoff: flow
 controller_sim: flow
 	signoff sim signoff/lonchop.toml controller_sim controller_reset controller_flow --corner tt -j 2 --out build/tctl_sim
 
-tctl: controller_sim
+# Shift one frame into the routed netlist in ngspice
+tctl: flow
+	mkdir -p build/tctl_gate
+	printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > build/tctl_gate/.spiceinit
+	sed -e 's|$$PDK_ROOT|$(PDK_ROOT)|' -e 's|\.\./build/|$(CURDIR)/build/|' tb/tctl_gate.sp > build/tctl_gate/tctl_gate.sp
+	cd build/tctl_gate && /usr/bin/time -f 'run time %e s' ngspice -b tctl_gate.sp > tctl_gate.log
+	grep -v 'Reference value' build/tctl_gate/tctl_gate.log | grep ' = '

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Routed controller figures: DRC after detailed routing, slack at the slow and fast corners."""
+"""Routed controller figures."""
 
 import json
 import os

@@ -6,6 +6,10 @@ Lonchop test controller, routed gate netlist, one frame at 10 MHz
 .temp 27
 .param vin=1.8
 
+* With the default reltol of 1e-3 the flip-flops lose the 16th edge at a
+* 0.5 or 1 ns step, so the tolerance is tightened as in the project's runs.
+.option reltol=1e-4
+
 * supplies
 VVIN VIN 0 {vin}
 VVSS VSS 0 0
@@ -46,7 +50,8 @@ meas tran sel0_v find v(SEL0) at=1900n
 meas tran chop_dis_v find v(CHOP_DIS) at=1900n
 meas tran load_delay_ns trig v(TSCK) val=0.9 rise=16 targ v(MUX_EN) val=0.9 rise=1
 let load_delay_ns = load_delay_ns * 1e9
-let vin_current_ua = -mean(i(VVIN)) * 1e6
+meas tran vin_current avg i(VVIN) from=200n to=2u
+let vin_current_ua = -vin_current * 1e6
 print load_delay_ns vin_current_ua
 print mux_en_before chop_dis_before mux_en_v sel1_v sel0_v chop_dis_v
 .endc
