@@ -44,6 +44,13 @@ def drc_violations():
     return count
 
 
+def klayout_violations():
+    text = open(need(f"{REPORTS}/6_drc_count.rpt")).read().strip()
+    if not text.isdigit():
+        fail(f"{REPORTS}/6_drc_count.rpt holds {text!r}, not a count")
+    return int(text)
+
+
 def slack(corner, library, out_dir):
     environment = dict(os.environ)
     environment.update(
@@ -80,8 +87,14 @@ def main():
     out_dir = os.environ.get("SIGNOFF_DIR", "build/flow")
     os.makedirs(out_dir, exist_ok=True)
 
-    print("controller_flow: reading the route metrics")
-    figures = {"drc_violations": drc_violations()}
+    print("controller_flow: reading the route metrics and the KLayout DRC count")
+    route = drc_violations()
+    klayout = klayout_violations()
+    figures = {
+        "route_drc_violations": route,
+        "klayout_drc_violations": klayout,
+        "drc_violations": route + klayout,
+    }
     for corner, library in CORNERS.items():
         print(f"controller_flow: OpenSTA at the {corner} corner ({library})")
         figures.update(slack(corner, library, out_dir))

@@ -41,7 +41,7 @@ RST_N is held low by a weak pull-down in the analog part, so the controller is i
 |---|---|---|
 | controller_sim | `tb/controller_sim.sh` | `tb/tctl_tb.sv` in Icarus on the RTL and on the routed netlist with the kit's cell models. A reference model in the testbench decodes the bits sampled since reset. It checks key entry of all 16 commands, single-bit errors in every key bit and six wrong keys, every reserved bit, short and long frames, one extra and one missing edge at every position for every command, and RST_N during a frame |
 | controller_reset | `tb/controller_reset.sh` | `tb/tctl_reset_tb.sv` on both levels. Counts output bits that are x or z from power-up with unknown inputs, through clocking in reset, release, a frame, and a second reset in a frame |
-| controller_flow | `python3 tb/controller_flow.py` | Reads the detailed router's violation count, then runs OpenSTA (`tb/flow_sta.tcl`) on `6_final.v` with `6_final.spef`, one corner at a time, with the derate of 0.95 early and 1.05 late |
+| controller_flow | `python3 tb/controller_flow.py` | Adds the detailed router's violation count to that of the stock KLayout deck on `6_final.gds`, then runs OpenSTA (`tb/flow_sta.tcl`) on `6_final.v` with `6_final.spef`, one corner at a time, with the derate of 0.95 early and 1.05 late |
 
 Both simulation benches need the routed netlist, so run `make flow` first. Each fails when a simulator can't compile or prints no count, and the flow bench fails on a missing file or an unparsed report. To run them at the typical corner, use:
 
@@ -51,7 +51,7 @@ The planted fault `tests/faults/key_bit_ignored.patch` makes the key compare ign
 
 ## Flow
 
-`flow/flow.sh` (or `make flow`) runs the stock flow with `flow/config.mk` and `flow/constraint.sdc` into `build/flow`, then writes `build/flow/lonchop_tctl.sp` with `flow/netlist_spice.py`. The flow repairs timing at ss_100C_1v60 and ff_n40C_1v95 after the clock tree is built (`flow/post_cts.tcl`), with a hold margin of 0.2 ns.
+`flow/flow.sh` (or `make flow`) runs the stock flow with `flow/config.mk` and `flow/constraint.sdc` into `build/flow`, including its KLayout DRC, then writes `build/flow/lonchop_tctl.sp` with `flow/netlist_spice.py`. The flow repairs timing at ss_100C_1v60 and ff_n40C_1v95 after the clock tree is built (`flow/post_cts.tcl`), with a hold margin of 0.2 ns.
 
 The constraints take a 100 ns TSCK period, TSDI and RST_N launched from the falling edge with 10 ns of tester skew, 2 ns input edges, and 20 fF on each output with a 20 ns output budget. The 1 ns clock uncertainty applies to setup only. RST_N is timed as if it were released with TSCK low.
 
@@ -62,8 +62,8 @@ These are the figures of the run of `make flow` on the committed configuration, 
 | Cells in the netlist | 68 (23 dfrtp_1, 17 repair buffers, 4 clock buffers, 24 logic) |
 | Taps and fillers, left out of `6_final.v` | 30 and 218 |
 | Die | 53.8 um x 53.8 um, 991 um^2 of cells, 41 % utilization |
-| Flow run time | 73 s with 2 cores |
-| Violations after detailed routing | 0 |
+| Flow run time, with the KLayout DRC | 78 s with 2 cores |
+| Violations after detailed routing, and in KLayout | 0 and 0 |
 | Setup / hold slack, ss_100C_1v60 | 37.93 ns / 0.730 ns |
 | Setup / hold slack, ff_n40C_1v95 | 38.41 ns / 0.197 ns |
 | controller_sim | 4786 checks (2393 on each level), 0 failures |
@@ -89,7 +89,7 @@ The cell SPICE is not copied. A deck that includes `build/flow/lonchop_tctl.sp` 
 | Mean VIN current while shifting at 10 MHz | 5.7 uA |
 | Run time, 2 us at a 1 ns step, one thread | 75 s |
 
-The deck sets reltol to 1e-4, as the project's `[spice]` options do. With the default of 1e-3, a 1 ns or 0.5 ns step let a whole clock edge inside a cell pass in one step, and the command register missed the 16th edge. The same frame loaded at 0.2 ns (169 s) and 0.1 ns (342 s) with the default tolerance. A deck that shifts a frame into the regulator at gate level needs either setting.
+The deck sets reltol to 1e-4, as the project's `[spice]` options do. With the default of 1e-3, a 1 ns or 0.5 ns step let a whole clock edge inside a cell pass in one step, and the command register missed the 16th edge. The same frame loaded at 0.2 ns (169 s) and 0.1 ns (342 s) with the default tolerance. A flow run with a hold margin of 1 ns (130 cells) still failed at 0.5 ns, so the margin was left at 0.2 ns. A deck that shifts a frame into the regulator at gate level needs either setting.
 
 ## Failures on the way
 
