@@ -89,7 +89,7 @@ The cell SPICE is not copied. A deck that includes `build/flow/lonchop_tctl.sp` 
 | Mean VIN current while shifting at 10 MHz | 5.7 uA |
 | Run time, 2 us at a 1 ns step, one thread | 75 s |
 
-The deck sets reltol to 1e-4, as the project's `[spice]` options do. With the default of 1e-3, a 1 ns or 0.5 ns step let a whole clock edge inside a cell pass in one step, and the command register missed the 16th edge. The same frame loaded at 0.2 ns (169 s) and 0.1 ns (342 s) with the default tolerance. A flow run with a hold margin of 1 ns (130 cells) still failed at 0.5 ns, so the margin was left at 0.2 ns. A deck that shifts a frame into the regulator at gate level needs either setting.
+The deck sets reltol to 1e-4, as the project's `[spice]` options do. With the default of 1e-3, a 1 ns or 0.5 ns step let a whole clock edge inside a cell pass in one step, and the command register did not load at the 16th edge. The same frame loaded at 0.2 ns (169 s) and 0.1 ns (342 s) with the default tolerance. A flow run with a hold margin of 1 ns (130 cells) still failed at 0.5 ns, so the margin was left at 0.2 ns. A deck that shifts a frame into the regulator at gate level needs either setting.
 
 ## Failures on the way
 
