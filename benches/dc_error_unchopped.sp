@@ -4,14 +4,14 @@ Lonchop DC output error with the chopper disabled through the test mode
 
 * The loop starts settled in the phase that CHOP_DIS holds (CLK low). The frame sets CHOP_DIS
 * alone, and the clock only starts after the frame, so a held phase shows as no clock swing.
-.param iload=1e-3 chop=1 chop_phase=0 test_command=1 frame_at=100n clk_delay=1.9u
+.param iload=1e-3 chop=1 chop_phase=0 test_command=1 frame_at=60n clk_delay=1.7u
 
 .save v(vout) v(xdut.chop_dis) v(xdut.xcore.p1) v(xdut.xcore.p2)
-.tran 0.5n 3.2u 0 1n
-.meas tran vout_held avg v(vout) from=2.2u to=3.2u
-.meas tran chop_dis_v find v(xdut.chop_dis) at=1.9u
-.meas tran p1_swing pp v(xdut.xcore.p1) from=1.9u to=3.2u
-.meas tran p2_swing pp v(xdut.xcore.p2) from=1.9u to=3.2u
+.tran 0.5n 2u 0 2n
+.meas tran vout_held avg v(vout) from=1.7u to=2u
+.meas tran chop_dis_v find v(xdut.chop_dis) at=1.7u
+.meas tran p1_swing pp v(xdut.xcore.p1) from=1.7u to=2u
+.meas tran p2_swing pp v(xdut.xcore.p2) from=1.7u to=2u
 .meas tran phase_swing_v param='max(p1_swing, p2_swing)'
 .meas tran offset_mv param='1000*(vout_held - 1.2)'
 .end

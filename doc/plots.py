@@ -69,13 +69,28 @@ def dropout(spec, out):
     figure.savefig(out / "dropout.png", dpi=80)
 
 
+def load_step(spec, out):
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        time, (vout,) = columns(spec / "load_step" / corner / "load_step.txt", 1)
+        axis.plot(time * 1e6, (vout - 1.2) * 1e3, label=corner)
+    axis.set_xlim(3, 12)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VOUT - 1.2 V (mV)")
+    axis.legend()
+    axis.set_title("0.1 to 10 mA load step at 5 us, 1 us edge, extracted amplifier")
+    figure.tight_layout()
+    figure.savefig(out / "load_step.png", dpi=80)
+
+
 def main(argv):
     spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/lonchop/spec"
     print(f"drawing from {spec}")
     loop_gain(spec, ROOT / "doc")
     startup(Path(argv[2]) if len(argv) > 2 else spec, ROOT / "doc")
     dropout(spec, ROOT / "doc")
-    print("wrote doc/loop_gain.png, doc/startup.png and doc/dropout.png")
+    load_step(spec, ROOT / "doc")
+    print("wrote doc/loop_gain.png, doc/startup.png, doc/dropout.png and doc/load_step.png")
 
 
 if __name__ == "__main__":

@@ -16,9 +16,28 @@ Every figure on this page comes from the whole `signoff run` of commit ae7b35a u
 | CLK | input | 0 / VIN, 10 MHz | Chopping clock |
 | IBIAS | input | 1 uA | Bias current sunk by the block |
 | ATEST | analog I/O | 0 to VIN | Test bus pad |
-| MUX_EN, SEL1, SEL0, CHOP_DIS | input | 0 / VIN | Test controls, pins of `lonchop_core` until the test controller exists |
+| TSCK, TSDI | input | 0 / VIN, up to 10 MHz | Test frame shift clock and data, weak pull-down |
+| RST_N | input | 0 / VIN | Test controller reset, low active, weak pull-down |
 
-## Test mux selects
+## Modes
+
+The IP is in mission mode whenever RST_N is low, and you must leave RST_N open or drive it low in the application. Its pull-down holds the test controller in reset from power-up, and in reset the test mux is off and the chopper runs. Only a tester drives RST_N high.
+
+Each of RST_N, TSCK and TSDI has an NMOS pull-down of 0.42/8 um to VSS. It sinks about 13 uA from a pin driven to VIN and nothing from a low pin.
+
+## Test frame
+
+With RST_N high, the controller takes 16 bits from TSDI on the rising edges of TSCK, MSB first. Change TSDI on the falling edge. The command register loads on the 16th rising edge, and only when the reserved bits and the key match. Any other frame returns the IP to mission mode. RST_N low clears the command register, the shift register and the bit counter.
+
+| Bits | Field | Value |
+|---|---|---|
+| 15 | MUX_EN | command |
+| 14:13 | SEL[1:0] | command |
+| 12 | CHOP_DIS | command |
+| 11:8 | reserved | 0000 |
+| 7:0 | key | 0xA5, bit 0 last |
+
+For example, the frame 0xB0A5 holds the chopper and puts FB on ATEST through the test buffer. A missing TSCK edge leaves a frame open until the next edge, so pulse RST_N low before each frame, which also brings the bit counter back in step.
 
 | MUX_EN | SEL1 | SEL0 | ATEST reads |
 |---|---|---|---|
@@ -28,7 +47,7 @@ Every figure on this page comes from the whole `signoff run` of commit ae7b35a u
 | 1 | 1 | 0 | PG, through the test buffer |
 | 1 | 1 | 1 | BT (the constant-gm core's gate voltage), through the test buffer |
 
-CHOP_DIS high holds the chopper in phase 0 (P1 high). With CLK held low the chopper rests in phase 0, and with CLK held high in phase 1.
+CHOP_DIS holds the chopper in phase 0 (P1 high), whatever CLK does.
 
 ## Performance
 
