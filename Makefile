@@ -40,7 +40,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -v tests
 
-signoff: layout
+signoff: layout flow
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 # Test controller
@@ -50,8 +50,6 @@ signoff: layout
 flow:
 	flow/flow.sh
 
-# The regulator's gate-level benches need the controller's netlist
-signoff: flow
 
 # Run the controller's three benches at the typical corner
 controller_sim: flow

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, against the specification and the locked limits. Each finding below was worked through a concrete failing case and the plan was fixed. The last column names the bench that covers the finding and the result that it printed on the first-cut schematic, in the whole ``signoff run`` of commit 6ab65ed unless it names a ``signoff sim`` run. A result marked "not built yet" waits for the test controller.
+The plan was reviewed before any circuit existed, by reading and hand calculation, against the specification and the locked limits. Each finding below was worked through a concrete failing case and the plan was fixed. The last column names the bench that covers the finding and the result that it printed on the first-cut schematic, in the whole ``signoff run`` of commit 6ab65ed unless it names a ``signoff sim`` run. The controller's rows (L3 and L4) were run once it was built.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +46,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With the key first, a glitch on TSCK could apply a wrong command in 25 of 256 cases.
      - major
      - The command comes first and the key last, and the register loads only at the frame end.
-     - ``controller_sim``, with the controller: not built yet
+     - ``controller_sim`` on the RTL and on the routed netlist: 4786 checks, every command with one extra and one missing TSCK edge at each of the 16 positions among them, and no failure (``signoff sim`` at tt). Holds.
    * - L4
      - With RST_N floating or tied high, the command register powers up at random.
      - major
      - Weak pull-downs on RST_N, TSCK and TSDI hold the controller in reset in mission mode.
-     - ``startup`` with RST_N open and ``controller_reset``, with the controller: not built yet
+     - ``controller_reset`` on both levels: no unknown output after reset (``signoff sim`` at tt). ``startup`` runs the whole IP with RST_N, TSCK and TSDI open, and row ``startup_command_low`` holds the command nets below 0.16 V at every corner. Holds.
    * - B1
      - Aiming the unity gain at 0.5 to 0.6 MHz at tt puts it at 1.02 to 1.34 MHz at ss_cold with 200 mOhm.
      - major
@@ -121,7 +121,7 @@ The review's budget figures against what the benches print on the first-cut sche
    * - Noise
      - 10 mA, 10 Hz to 100 kHz
      - about 26 uVrms
-     - not run, the model is not built
+     - 38.2 uVrms at tt, an estimate from the model once it was built (``signoff sim`` of ``noise_model``). The NMOS mirror's flicker gives most of it
    * - CI time
      - whole ``signoff run``
      - about 175 CPU minutes, 22 minutes on 8 cores
@@ -181,3 +181,38 @@ The whole regulator, as first-cut transistors, was reviewed netlist by netlist w
      - major
      - ``dropout`` also ramps VIN from 1.7 V down at 8.75 mV/us with chopping, averages VOUT over whole clock periods, and the row takes the larger of the two figures. The chopped figure first came to 300 to 404 mV. The input pair was shortened to 0.35 um, the folding current raised to 16 uA and R_EA lengthened (design note "Chopped gain at 10 mA and near dropout").
      - ``dropout`` at every corner and temperature: 233.7 mV at worst (ss_cold, -40 C, the chopped figure), against 99 to 137 mV from the static sweep. Holds.
+
+Review of the test mode
+-----------------------
+
+The test mode was reviewed once the controller was routed and its netlist was simulated in the whole IP. The covering runs are ``signoff sim`` runs at tt unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - T1
+     - The routed controller costs about 10 ms of analysis a timepoint in ngspice, twice the whole analog regulator. Every mission-mode bench at gate level would take about three times as long, and CI would not fit its time.
+     - major
+     - The benches that use the test mode, and ``startup``, simulate the whole IP (``lonchop``) with the controller at gate level. The mission-mode benches simulate ``lonchop_core`` with the four command nets tied to VSS, where the controller in reset holds them (design note "Cost of the gate-level controller in ngspice").
+     - ``startup`` with RST_N, TSCK and TSDI open, row ``startup_command_low`` at every corner.
+   * - T2
+     - With each pin pull-down a single 0.42/20 um NMOS, the first gate-level ``dc_error_unchopped`` run took 19 minutes for 3.2 us. Devices of 8 um and more stalled the run once a pin went high.
+     - major
+     - Each pull-down is four 0.42/2 um devices in series (design note "Test pin pull-downs and gate-level run time").
+     - ``dc_error_unchopped``: 2 us with a whole frame in 4 min 7 s, CHOP_DIS at 1.8 V after the frame and the clock phases held to 73 nV of swing. Holds.
+   * - T3
+     - With ngspice's default reltol of 1e-3 and a 0.5 or 1 ns step, the gate-level controller missed the 16th TSCK edge and did not load the command.
+     - major
+     - Every run uses reltol = 1e-4 (``[spice]`` of ``signoff/lonchop.toml``), and every gate-level bench prints the state that the frame should have set.
+     - ``dc_error_unchopped`` (``chop_dis_v``, row ``unchopped_clock_held``) and ``mux_select`` (rows ``mux_selection`` and ``mux_off_after_wrong_key``).
+   * - T4
+     - The test buffer sinks only its bias current, so a reading on ATEST falls at about 0.2 V/us into the tester's 50 pF. The first ``mux_select`` sequence read FB and BT 168 and 481 mV high 2.35 us after the frame.
+     - minor
+     - ``mux_select`` reads the nodes in rising order, 1.55 us after each frame. The datasheet gives the falling rate, so a tester allows for it.
+     - ``mux_select``: see the whole run.

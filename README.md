@@ -2,7 +2,7 @@
 
 Lonchop is a 1.2 V, 10 mA low-dropout regulator IP for a SKY130 power-management chip. It regulates VOUT to twice a 0.6 V reference from a 1.6 to 1.95 V input over -40 to 105 C, into 470 nF with 20 to 200 mOhm of ESR. Its error amplifier is chopped at 10 MHz, with the modulator at the input pair's gates and a current-mode demodulator at the low-impedance folding nodes, so no switch sits on the amplifier's output and the untrimmed output error holds under mismatch at 1.6 V. A production tester reaches the regulator through a 4:1 mux onto the ATEST pad.
 
-Every block is a transistor schematic on the SKY130 PDK, and the error amplifier is also laid out and simulated from its extracted netlist in every regulator bench. The test controller and the Python model of error and noise are not built, and every figure not yet met stands in `signoff/pending`.
+Every analog block is a transistor schematic on the SKY130 PDK, and the error amplifier is also laid out and simulated from its extracted netlist in every regulator bench. The test controller is SystemVerilog, taken through the stock OpenROAD flow to a routed sky130_fd_sc_hd block, and simulated at gate level from the kit's cell SPICE in the benches that use the test mode. A Python model of error and noise takes its parameters from block simulations at each corner. Every figure not yet met stands in `signoff/pending`.
 
 The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. Only `SIGNOFF PASS`, the last line of a run, is signed off.
 
@@ -22,6 +22,8 @@ CLK -Rs-> lonchop_clkgen -> P1/P2 and complements to CH1 and CH2; CHOP_DIS holds
 IBIAS --> lonchop_bias -> constant-gm core for the EA, flat mirrors, bias test node BT
 VOUT ------------------------------- T-switch ---------+
 FB, PG, BT -> T-switches -> lonchop_buf (test) --------+-> series resistor -> clamps -> ATEST
+                                 ^ MUX_EN, SEL1, SEL0
+TSCK, TSDI, RST_N -> lonchop_pulldown -> lonchop_tctl (key 0xA5) -> MUX_EN, SEL, CHOP_DIS
 ```
 
 ## Blocks
@@ -36,7 +38,11 @@ FB, PG, BT -> T-switches -> lonchop_buf (test) --------+-> series resistor -> cl
 | Divider | `spice/lonchop_div.sp` | Two strings of ten 2.85 x 70 um res_high_po segments, 3.6 pF across each |
 | Bias | `spice/lonchop_bias.sp` | Flat mirrors from the 1 uA input, constant-gm core with start-up, bias test node |
 | Test mux | `spice/lonchop_mux.sp` | Decoder, break-before-make drivers, T-switches shunted when off, series res_high_po (and 1.7 kOhm more on the buffered path), MOS clamps |
-| Core | `spice/lonchop_core.sp` | The blocks wired, 3.6 pF at VREF, with MUX_EN, SEL1, SEL0 and CHOP_DIS as pins until the controller exists |
+| Pin pull-downs | `spice/lonchop_pulldown.sp` | Weak NMOS pull-downs on RST_N, TSCK and TSDI |
+| Test controller | `rtl/lonchop_tctl.sv` | Frame shift register, bit counter, key compare and command register, routed by `flow/flow.sh`; its SPICE is written to `build/flow/lonchop_tctl.sp` |
+| Core | `spice/lonchop_core.sp` | The analog blocks wired, 3.6 pF at VREF, with the controller's four command nets as ports |
+| Top | `spice/lonchop.sp` | `lonchop_core`, the pull-downs and the controller, with the pins of the datasheet |
+| Model | `model/` | Output error and noise from block simulations (`model/equations.py`, `model/bench.py`) |
 
 The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.rst`, the corner crossings `doc/crossings.md`, and the design failures met so far are in `doc/notes/`.
 
@@ -71,6 +77,9 @@ Every figure below is from the whole `signoff run` of commit ae7b35a, with the e
 | `make ea_open` | Runs the error amplifier's own open-loop bench by hand |
 | `make layout` | Draws the error amplifier's layout into `build/layout/lonchop_ea.gds` |
 | `make layout_png` | Redraws `doc/lonchop_ea_layout.png` from that GDS |
+| `make flow` | Runs the controller through the stock flow into `build/flow` and writes its gate-level SPICE |
+| `make controller_sim` | Runs the controller's bench, reset test and timing bench at tt |
+| `make tctl` | Shifts one frame into the routed controller alone in ngspice |
 | `make crossings` | Runs each block's shortest bench at the corner crossings, outside CI |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
@@ -91,7 +100,7 @@ The estimated wire loads are removed from the schematic, because the extracted n
 | Extraction | 709.8 fF of wiring |
 | Area | 7418 um^2 |
 
-You can run the checks with `make layout` and then `signoff run signoff/lonchop_ea.toml --only drc,lvs,pex`, and write the extracted netlist to `build/extracted/lonchop_ea.spice` with `signoff extract signoff/lonchop_ea.toml lonchop_ea`. The amplifier's gain bench (`ea_gain`) is not written yet, and `signoff/lonchop.toml` still simulates the schematic.
+You can run the checks with `make layout` and then `signoff run signoff/lonchop_ea.toml --only drc,lvs,pex`, and write the extracted netlist to `build/extracted/lonchop_ea.spice` with `signoff extract signoff/lonchop_ea.toml lonchop_ea`. `signoff/lonchop_ea.toml` holds the amplifier's gain bench (`ea_gain`) on the extracted netlist, and `signoff/lonchop.toml` simulates the extracted amplifier in every regulator bench.
 
 ![Error amplifier layout](doc/lonchop_ea_layout.png)
 

@@ -51,40 +51,26 @@ CHOP_DIS holds the chopper in phase 0 (P1 high), whatever CLK does.
 
 ## Performance
 
-Each figure is the worst over the corners that the row runs at (tt, ss_cold and ff_hot unless the condition names one), with the corner where it falls.
+The tables below hold every row of the specification and of the project, with the worst figure of each row at each corner. Each row is judged at the corners and loads its bench runs at, with fixed-seed mismatch samples where the row asks for them. A blank cell is a corner that the row does not run at.
 
-| Figure | Condition | Worst | Where | Limit |
-|---|---|---|---|---|
-| Mean VOUT error (mV) | 1 mA, chopping | 0.91 | ff_hot (tt 0.43) | 10 |
-| Chopped minus static mean VOUT (mV) | 1 mA, 10 kOhm reference source | 0.20 | ss_cold | 1 (project row) |
-| Untrimmed error, worst of 30 (mV) | ss_cold, 1 mA, mean of the static phases | 2.84 | sample 29 | 10 |
-| Error spread, sigma of 30 (mV) | ss_cold, chopped / chopper held | 1.23 / 2.71 | | ratio above 1 |
-| Static VOUT error (mV) | no load to 10 mA, mean of the phases | 5.57 | ss_cold, 10 mA | 10 (project row) |
-| Chopped VOUT error (mV) | 10 mA, 200 mOhm, no mismatch | 9.23 | ss_cold | 10 (project row) |
-| Dropout (mV) | 10 mA, -40 / 27 / 105 C, larger of static and chopped | 233.7 | ss_cold, -40 C, chopped | 250 |
-| Phase margin (deg) | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 68.3 | ss_cold, 10 mA, 20 mOhm | 50 |
-| Unity-gain frequency (MHz) | the same | 0.959 | tt, 10 mA, 200 mOhm | 1 |
-| Chopping ripple, worst of 10 (mVpp) | 10 mA, 200 mOhm | 0.75 | tt | 3 |
-| VOUT shift from ATEST (mV) | mux off, ATEST at 0 or VIN, 0.1 mA, ff_hot | 5.9e-4 | ff_hot | 1 |
-| Quiescent current (uA) | tt, no load, chopping, VIN current with the bias | 93.5 | tt | 100 |
-| Start-up settling (us) | 10 us VIN ramp, 1.2 kOhm | 21.2 | ss_cold | 100 |
-| Driver swing, low / VIN - high (V) | pass gate as load | 0.014 / 0.012 | ff_hot / ss_cold | 0.25 |
-| Driver phase margin (deg) | 0.1 and 10 mA | 72.9 | ff_hot, 10 mA | 50 |
-| Test buffer phase margin (deg) | FB, pass gate, bias node, 1 MOhm and 50 pF | 72.2 | ff_hot, bias node | 50 (project row) |
-| Amplifier gain, extracted (dB) | alone, both static phases | 35.65 | ss_cold | 34 |
-| Load-step undershoot (mV) | 0.1 to 10 mA, 1 us edge | 12.4 | ss_cold | 50 (stretch) |
-| ATEST reading of VOUT (mV) | 20 us after selecting, 1 MOhm and 50 pF | 1.18 | ss_cold | 2 (stretch) |
-| ATEST reading through the test buffer (mV) | FB, pass gate, bias node, tt | 20.3 | pass gate | 2 (stretch, missed) |
+<!-- tables begin -->
+<!-- tables end -->
 
-The dropout rows are the chopped figure at every corner and temperature. The static sweep gave 99 to 137 mV and the chopped ramp 156 to 234 mV.
+## Curves
 
 ![Loop gain at tt](loop_gain.png)
 
 ![Start-up](startup.png)
 
+![Load step](load_step.png)
+
 ![Dropout](dropout.png)
 
-The three plots are drawn by `doc/plots.py` from the waveforms of the same run. The layout of the amplifier is shown in `lonchop_ea_layout.png`.
+![Output noise](noise.png)
+
+![Error amplifier layout](lonchop_ea_layout.png)
+
+`doc/plots.py` draws the loop gain, start-up, load-step and dropout curves from the waveforms of a whole run, and `model/plot_noise.py` draws the noise spectrum from the `noise_model` bench of the same run. The noise spectrum is a `.noise` estimate with the chopper static, because ngspice has no periodic noise analysis. The layout is drawn by `layout/snapshot.py` from the amplifier's GDS.
 
 ## Conditions of use
 
@@ -95,4 +81,4 @@ The three plots are drawn by `doc/plots.py` from the waveforms of the same run. 
 
 ## Not yet done
 
-The test controller, the Python model of error and noise (and with it the noise figure), and the reference-input filter are not built. The full list, with the best figure of every row not yet met, is `signoff/pending`.
+The leakage-compensated switched-RC filter on the reference input is not built. `signoff/pending` lists it, with every row not yet met.
