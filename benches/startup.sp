@@ -7,7 +7,9 @@ RLOAD vout 0 1.2k
 
 * RST_N, TSCK and TSDI are left open, as in the application, so only the pull-downs hold them
 .save v(vout) v(xdut.mux_en) v(xdut.sel1) v(xdut.sel0) v(xdut.chop_dis)
-.tran 1n 120u 0 5n
+* 60 us holds the slowest corner's settling (about 21 us) with more than 30 us to spare, and the
+* settling time is only taken when VOUT is inside the band at the end of the run
+.tran 1n 60u 0 10n
 .meas tran mux_en_max max v(xdut.mux_en)
 .meas tran sel1_max max v(xdut.sel1)
 .meas tran sel0_max max v(xdut.sel0)
