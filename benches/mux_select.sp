@@ -3,15 +3,16 @@ Lonchop test mux selection through the controller
 .include frame.inc
 .param iload=1e-3
 
-* tester: reset released, then BT, FB, VOUT and PG selected in turn, then a frame with a wrong key.
-* The readings rise from one frame to the next, because the test buffer sinks only its bias
-* current and ATEST falls at about 0.2 V/us into the tester's 50 pF.
+* tester: reset released, then BT, FB, PG and VOUT selected in turn, then a frame with a wrong key.
+* The buffered readings rise from one frame to the next (BT, FB, then PG, which is above FB at
+* every corner), because the test buffer sinks only its bias current and ATEST falls at about
+* 0.2 V/us into the tester's 50 pF. VOUT is read last, through its own switch, from either side.
 VRST rsts 0 PWL(0 0 50n 0 52n {vdd})
 RRST rsts rst_n 1k
 XF0 sck0 sdi0 0 0 tester_frame command=14 start=100n level={vdd}
 XF1 sck1 sdi1 sck0 sdi0 tester_frame command=10 start=3.3u level={vdd}
-XF2 sck2 sdi2 sck1 sdi1 tester_frame command=8 start=6.5u level={vdd}
-XF3 sck3 sdi3 sck2 sdi2 tester_frame command=12 start=9.7u level={vdd}
+XF2 sck2 sdi2 sck1 sdi1 tester_frame command=12 start=6.5u level={vdd}
+XF3 sck3 sdi3 sck2 sdi2 tester_frame command=8 start=9.7u level={vdd}
 XF4 sck4 sdi4 sck3 sdi3 tester_frame command=8 key=164 start=12.9u level={vdd}
 RSCK sck4 tsck 1k
 RSDI sdi4 tsdi 1k
@@ -24,7 +25,7 @@ tran 0.5n 16u 0 5n
 let wrong = 0
 let worst_mv = 0
 let frame = 0
-foreach select 3 1 0 2
+foreach select 3 1 2 0
   let sample_time = 3.2u*frame + 3.2u
   let frame = frame + 1
   meas tran a find v(atest) at=$&sample_time

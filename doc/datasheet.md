@@ -78,6 +78,8 @@ The tables below hold every row of the specification and of the project, with th
 - At no load the loop crosses unity near 10 kHz, so VOUT takes about 100 us to settle after chopping starts. It settles 6.8 mV high at tt with no load, and no minimum load is needed.
 - The static load regulation comes from the amplifier's finite gain: VOUT is 5 to 6 mV high at no load and 5 to 6 mV low at 10 mA, and chopping adds up to 3.7 mV at 10 mA.
 - A reading of FB, the pass gate or the bias node on ATEST goes through the test buffer and its 1.7 kOhm resistor, and can be 20 mV off at the pass gate. Use it as an estimate.
+- The test buffer sinks only its bias current, so a buffered reading falls at about 0.2 V/us into the tester's 50 pF and rises much faster. When you step from a higher node to a lower one, allow about 5 us per volt before you read. VOUT is read through its own switch and settles within about 1 us either way.
+- RST_N, TSCK and TSDI each sink about 13 uA while driven to VIN, through their pull-downs. In mission mode they are low and draw nothing.
 
 ## Not yet done
 
