@@ -2,12 +2,15 @@ Lonchop ATEST readout into the tester load
 .include harness_top.inc
 .include tester.inc
 .param iload=1e-3 select=0
+
+* CLK is held low, so the loop rests in one chopper phase and the gate-level run stays short
+.param chop=0 chop_phase=0
 .param test_command={8 + 2*select}
 
 * select 0 reads VOUT directly, 1 to 3 read FB, the pass gate and the bias test node through the
 * test buffer; the command register loads at the frame's 16th TSCK edge, 1.65 us in
 .save v(vout) v(atest) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en)
-.tran 0.5n 21.7u 0 10n
+.tran 0.5n 21.7u 0 20n
 .meas tran vout_at find v(vout) at=21.65u
 .meas tran fb_at find v(xdut.xcore.fb) at=21.65u
 .meas tran pg_at find v(xdut.xcore.pg) at=21.65u

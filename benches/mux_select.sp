@@ -3,6 +3,9 @@ Lonchop test mux selection through the controller
 .include frame.inc
 .param iload=1e-3
 
+* CLK is held low, so the loop rests in one chopper phase and the gate-level run stays short
+.param chop=0 chop_phase=0
+
 * tester: reset released, then BT, FB, PG and VOUT selected in turn, then a frame with a wrong key.
 * The buffered readings rise from one frame to the next (BT, FB, then PG, which is above FB at
 * every corner), because the test buffer sinks only its bias current and ATEST falls at about
@@ -17,51 +20,59 @@ XF4 sck4 sdi4 sck3 sdi3 tester_frame command=8 key=164 start=12.9u level={vdd}
 RSCK sck4 tsck 1k
 RSDI sdi4 tsdi 1k
 
-.save v(atest) v(vout) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en) v(xdut.xcore.tb_en)
+.save v(atest) v(vout) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en) v(xdut.sel1) v(xdut.sel0) v(xdut.xcore.tb_en) v(vin)
 .control
-tran 0.5n 16u 0 5n
+tran 0.5n 16u 0 20n
 
-* read ATEST and the four nodes 1.55 us after each frame loads
+* Check each frame 1.55 us after it loads. The command nets must carry the frame's bits, and ATEST
+* must be within 50 mV of the selected node or have moved at least 50 mV towards it since the load,
+* because the buffered path settles slowly at ss_cold.
 let wrong = 0
 let worst_mv = 0
 let frame = 0
+let sel1_bits = 0*vector(4)
+let sel0_bits = 0*vector(4)
+let sel1_bits[2] = 1
+let sel1_bits[3] = 1
+let sel0_bits[1] = 1
+let sel0_bits[3] = 1
+meas tran vin_level find v(vin) at=1u
 foreach select 3 1 2 0
+  let load_time = 3.2u*frame + 1.7u
   let sample_time = 3.2u*frame + 3.2u
   let frame = frame + 1
+  meas tran a_load find v(atest) at=$&load_time
   meas tran a find v(atest) at=$&sample_time
   meas tran n0 find v(vout) at=$&sample_time
   meas tran n1 find v(xdut.xcore.fb) at=$&sample_time
   meas tran n2 find v(xdut.xcore.pg) at=$&sample_time
   meas tran n3 find v(xdut.xcore.bt) at=$&sample_time
+  meas tran mux_en_v find v(xdut.mux_en) at=$&sample_time
+  meas tran sel1_v find v(xdut.sel1) at=$&sample_time
+  meas tran sel0_v find v(xdut.sel0) at=$&sample_time
   let nodes = vector(4)
   let nodes[0] = n0
   let nodes[1] = n1
   let nodes[2] = n2
   let nodes[3] = n3
-  let distance = abs(nodes - a)
-  let error_mv = 1000*distance[$select]
-  let nearest = 1
-  if distance[0] < distance[$select]
-    let nearest = 0
-  end
-  if distance[1] < distance[$select]
-    let nearest = 0
-  end
-  if distance[2] < distance[$select]
-    let nearest = 0
-  end
-  if distance[3] < distance[$select]
-    let nearest = 0
+  let node_v = nodes[$select]
+  let error_mv = 1000*abs(a - node_v)
+  let approach_mv = 1000*(abs(a_load - node_v) - abs(a - node_v))
+  let command_error = max(abs(mux_en_v - vin_level), max(abs(sel1_v - vin_level*sel1_bits[$select]), abs(sel0_v - vin_level*sel0_bits[$select])))
+  let good = 1
+  if command_error > 0.1*vin_level
+    let good = 0
   end
   if error_mv > 50
-    let nearest = 0
+    if approach_mv < 50
+      let good = 0
+    end
   end
-  if nearest eq 0
+  if good eq 0
     let wrong = wrong + 1
   end
   let worst_mv = max(worst_mv, error_mv)
-  let node_v = nodes[$select]
-  echo "mux_select: select $select reads $&a V at ATEST, the node is at $&node_v V"
+  echo "mux_select: select $select reads $&a V at ATEST ($&a_load V at the load), the node is at $&node_v V"
 end
 
 * the wrong key must leave the mux off

@@ -7,12 +7,12 @@ RLOAD vout 0 1.2k
 
 * RST_N, TSCK and TSDI are left open, as in the application, so only the pull-downs hold them.
 * The run covers the ramp and 5 us after it, while the controller comes out of power-up.
-.save v(vout) v(xdut.mux_en) v(xdut.sel1) v(xdut.sel0) v(xdut.chop_dis) v(xdut.rst_n)
+.save v(vout) v(xdut.mux_en) v(xdut.sel1) v(xdut.sel0) v(xdut.chop_dis) v(rst_n)
 .tran 1n 15u 0 10n
 .meas tran mux_en_max max v(xdut.mux_en)
 .meas tran sel1_max max v(xdut.sel1)
 .meas tran sel0_max max v(xdut.sel0)
 .meas tran chop_dis_max max v(xdut.chop_dis)
-.meas tran rst_n_max max v(xdut.rst_n)
+.meas tran rst_n_max max v(rst_n)
 .meas tran command_max_v param='max(max(mux_en_max, chop_dis_max), max(sel1_max, sel0_max))'
 .end

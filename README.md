@@ -48,7 +48,7 @@ The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.
 
 ## Results
 
-Every figure below is from the whole `signoff run` of commit ae7b35a, with the error amplifier simulated from its extracted layout and every other block from its schematic, and is the worst over the tt, ss_cold and ff_hot corners that the row runs at. No figure comes from the model, which is not built. The datasheet gives the conditions.
+The transistor figures below are from the whole `signoff run` of commit ae7b35a, with the error amplifier simulated from its extracted layout and every other block from its schematic, and are the worst over the tt, ss_cold and ff_hot corners that the row runs at. The regulator core has not changed since, and a clean-clone run of commit c2cd3f1, stopped before it finished, printed the same figures for the rows it reached. The model and controller figures are from `signoff sim` runs of their benches, named in the datasheet, which gives the conditions.
 
 | Row | Condition | Figure | Limit | Status |
 |---|---|---|---|---|
@@ -67,7 +67,11 @@ Every figure below is from the whole `signoff run` of commit ae7b35a, with the e
 | Spread, chopped and held | ss_cold, sigma of 30 | 1.23 and 2.71 mV | ratio above 1 | met (ratio 2.19) |
 | Undershoot (stretch) | 0.1 to 10 mA, 1 us edge | 12.4 mV | 50 mV | met |
 | ATEST reading of VOUT (stretch) | 20 us, 1 MOhm and 50 pF | 1.18 mV | 2 mV | met |
-| Noise, model agreement, controller rows | | not built | | open |
+| Noise (model, estimate) | 10 mA, 10 Hz to 100 kHz, chopper static, pair flicker removed | 38.2 uVrms (tt) | 60 uVrms | met |
+| Model agreement | 1 mA, model against transistors | 0.0013 mV (ff_hot) | 1 mV | met |
+| Controller bench | RTL and routed netlist, 4786 checks | 0 failures | 0 | met |
+| Controller reset | RTL and routed netlist in Icarus | 0 unknown outputs | 0 | met |
+| Controller flow | routed, slow and fast corners, 5% derate | 0 violations, least slack 0.197 ns (hold, fast) | 0, 0 ns | met |
 
 ## Commands
 
@@ -83,7 +87,7 @@ Every figure below is from the whole `signoff run` of commit ae7b35a, with the e
 | `make crossings` | Runs each block's shortest bench at the corner crossings, outside CI |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib) and prints `signoff/pending`. A whole `make test` took about 35 minutes on 8 cores in that run, most of it in the 100 us quiescent-current transients and the chopped dropout ramps.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The benches with the controller at gate level are the longest: about 4 minutes for each of the 30 unchopped mismatch samples, and 20 minutes or more for a readout at one corner when the 8 cores are shared.
 
 ## Layout
 

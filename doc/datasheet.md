@@ -2,7 +2,7 @@
 
 Lonchop is a 1.2 V, 10 mA low-dropout regulator for a SKY130 power-management chip. A pfet_01v8_lvt pass device of 640 um (L = 0.35 um) is driven by `lonchop_drv`, a two-stage amplifier with a gain of two about VIN/2, from a chopped folded-cascode error amplifier. The amplifier's gain is set by a res_high_po load R_EA from its output to VR, which the driver derives from a replica of the pass device at its 1 mA density through a copy of its own network, and its tail current comes from a constant-gm core. The loop is output-pole dominant on the external 470 nF capacitor.
 
-Every figure on this page comes from the whole `signoff run` of commit ae7b35a unless a row names another run. The error amplifier is simulated from its extracted layout (capacitance only) and every other block from its schematic. No figure comes from the model, which is not built yet.
+The tables below say which run each figure comes from, and whether it comes from the transistors (the error amplifier from its extracted layout, capacitance only, and every other block from its schematic), from the model, or from the controller's logic simulation and timing.
 
 ## Pins
 
@@ -51,7 +51,38 @@ CHOP_DIS holds the chopper in phase 0 (P1 high), whatever CLK does.
 
 ## Performance
 
-The tables below hold every row of the specification and of the project, with the worst figure of each row at each corner. Each row is judged at the corners and loads its bench runs at, with fixed-seed mismatch samples where the row asks for them. A blank cell is a corner that the row does not run at.
+### Whole regulator, mission mode
+
+Each figure is the worst over the corners that the row runs at (tt, ss_cold and ff_hot unless the condition names one), with the corner where it falls. The figures come from the whole `signoff run` of commit ae7b35a, with the error amplifier simulated from its extracted layout (capacitance only) and every other block from its schematic. The regulator core has not changed since. A clean-clone run of commit c2cd3f1, stopped before it finished, printed the same regulation, untrimmed error, dropout, loop and ripple figures to the last digit.
+
+| Figure | Condition | Worst | Where | Limit |
+|---|---|---|---|---|
+| Mean VOUT error (mV) | 1 mA, chopping | 0.91 | ff_hot (tt 0.43) | 10 |
+| Chopped minus static mean VOUT (mV) | 1 mA, 10 kOhm reference source | 0.20 | ss_cold | 1 (project row) |
+| Untrimmed error, worst of 30 (mV) | ss_cold, 1 mA, mean of the static phases | 2.84 | sample 29 | 10 |
+| Error spread, sigma of 30 (mV) | ss_cold, chopped / chopper held | 1.23 / 2.71 | | ratio above 1 |
+| Static VOUT error (mV) | no load to 10 mA, mean of the phases | 5.57 | ss_cold, 10 mA | 10 (project row) |
+| Chopped VOUT error (mV) | 10 mA, 200 mOhm, no mismatch | 9.23 | ss_cold | 10 (project row) |
+| Dropout (mV) | 10 mA, -40 / 27 / 105 C, larger of static and chopped | 233.7 | ss_cold, -40 C, chopped | 250 |
+| Phase margin (deg) | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 68.3 | ss_cold, 10 mA, 20 mOhm | 50 |
+| Unity-gain frequency (MHz) | the same | 0.959 | tt, 10 mA, 200 mOhm | 1 |
+| Chopping ripple, worst of 10 (mVpp) | 10 mA, 200 mOhm | 0.75 | tt | 3 |
+| VOUT shift from ATEST (mV) | mux off, ATEST at 0 or VIN, 0.1 mA, ff_hot | 5.9e-4 | ff_hot | 1 |
+| Quiescent current (uA) | tt, no load, chopping, VIN current with the bias | 93.5 | tt | 100 |
+| Start-up settling (us) | 10 us VIN ramp, 1.2 kOhm | 21.2 | ss_cold | 100 |
+| Driver swing, low / VIN - high (V) | pass gate as load | 0.014 / 0.012 | ff_hot / ss_cold | 0.25 |
+| Driver phase margin (deg) | 0.1 and 10 mA | 72.9 | ff_hot, 10 mA | 50 |
+| Test buffer phase margin (deg) | FB, pass gate, bias node, 1 MOhm and 50 pF | 72.2 | ff_hot, bias node | 50 (project row) |
+| Amplifier gain, extracted (dB) | alone, both static phases | 35.65 | ss_cold | 34 |
+| Load-step undershoot (mV) | 0.1 to 10 mA, 1 us edge | 12.4 | ss_cold | 50 (stretch) |
+| ATEST reading of VOUT (mV) | 20 us after selecting, 1 MOhm and 50 pF | 1.18 | ss_cold | 2 (stretch) |
+| ATEST reading through the test buffer (mV) | FB, pass gate, bias node, tt | 20.3 | pass gate | 2 (stretch, missed) |
+
+The dropout rows are the chopped figure at every corner and temperature. The static sweep gave 99 to 137 mV and the chopped ramp 156 to 234 mV.
+
+### Test mode, model and controller
+
+These tables hold the rows added with the test controller and the model, with the worst figure of each row at each corner. They come from `signoff sim` runs of the named benches at tt, ss_cold and ff_hot, and a blank cell is a corner that the row does not run at.
 
 <!-- tables begin -->
 <!-- tables end -->
