@@ -6,11 +6,12 @@ ISTEP vout 0 PULSE(0 9.9m 5u 1u 1u 20u 40u)
 
 .save v(vout)
 .tran 0.5n 12u 0 1n
-.meas tran vout_before avg v(vout) from=3.95u to=4.95u
-.meas tran vout_min min v(vout) from=5u to=12u
-.meas tran undershoot_mv param='(vout_before-vout_min)*1000'
 .control
 run
+meas tran vout_before avg v(vout) from=3.95u to=4.95u
+meas tran vout_min min v(vout) from=5u to=12u
+let undershoot_mv = (vout_before - vout_min)*1000
+print undershoot_mv
 wrdata load_step.txt v(vout)
 echo "load-step waveform written"
 .endc

@@ -212,7 +212,7 @@ The test mode was reviewed once the controller was routed and its netlist was si
      - Every run uses reltol = 1e-4 (``[spice]`` of ``signoff/lonchop.toml``), and every gate-level bench prints the state that the frame should have set.
      - ``dc_error_unchopped`` (``chop_dis_v``, row ``unchopped_clock_held``) and ``mux_select`` (rows ``mux_selection`` and ``mux_off_after_wrong_key``).
    * - T4
-     - The test buffer sinks only its bias current, so a reading on ATEST falls at about 0.2 V/us into the tester's 50 pF. The first ``mux_select`` sequence read FB and BT 168 and 481 mV high 2.35 us after the frame.
+     - The test buffer sinks only its bias current, so a reading on ATEST falls at about 0.2 V/us into the tester's 50 pF, and at ss_cold it also rises slowly. The first ``mux_select`` sequence read FB and BT 168 and 481 mV high 2.35 us after each frame at tt, and a later one read the pass gate 230 mV low 1.55 us after its frame at ss_cold.
      - minor
-     - ``mux_select`` reads the nodes in rising order, 1.55 us after each frame. The datasheet gives the falling rate, so a tester allows for it.
-     - ``mux_select``: see the whole run.
+     - ``mux_select`` reads BT, FB, the pass gate and then VOUT, and takes a selection as right when the command nets carry the frame's bits and ATEST is within 50 mV of the selected node or has moved at least 50 mV towards it since the load. The datasheet gives the falling rate, so a tester allows for it.
+     - ``mux_select`` at every corner, rows ``mux_selection`` and ``mux_off_after_wrong_key``.

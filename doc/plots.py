@@ -71,27 +71,32 @@ def dropout(spec, out):
 
 def load_step(spec, out):
     figure, axis = plt.subplots(figsize=(6, 3))
-    for corner in ("tt", "ss_cold", "ff_hot"):
-        time, (vout,) = columns(spec / "load_step" / corner / "load_step.txt", 1)
-        axis.plot(time * 1e6, (vout - 1.2) * 1e3, label=corner)
+    time, (vout,) = columns(spec / "load_step" / "tt" / "load_step.txt", 1)
+    axis.plot(time * 1e6, (vout - 1.2) * 1e3)
     axis.set_xlim(3, 12)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT - 1.2 V (mV)")
-    axis.legend()
-    axis.set_title("0.1 to 10 mA load step at 5 us, 1 us edge, extracted amplifier")
+    axis.set_title("0.1 to 10 mA load step at 5 us, 1 us edge, tt, extracted amplifier")
     figure.tight_layout()
     figure.savefig(out / "load_step.png", dpi=80)
 
 
+PLOTS = {"loop_gain": loop_gain, "startup": startup, "dropout": dropout, "load_step": load_step}
+
+
 def main(argv):
     spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/lonchop/spec"
+    names = argv[2:] or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        print(f"unknown plots: {' '.join(unknown)}; choose from {' '.join(PLOTS)}", file=sys.stderr)
+        return 2
     print(f"drawing from {spec}")
-    loop_gain(spec, ROOT / "doc")
-    startup(Path(argv[2]) if len(argv) > 2 else spec, ROOT / "doc")
-    dropout(spec, ROOT / "doc")
-    load_step(spec, ROOT / "doc")
-    print("wrote doc/loop_gain.png, doc/startup.png, doc/dropout.png and doc/load_step.png")
+    for name in names:
+        PLOTS[name](spec, ROOT / "doc")
+        print(f"wrote doc/{name}.png")
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main(sys.argv))

@@ -101,7 +101,7 @@ These tables hold the rows added with the test controller and the model, with th
 
 ![Error amplifier layout](lonchop_ea_layout.png)
 
-`doc/plots.py` draws the loop gain, start-up, load-step and dropout curves from the waveforms of a whole run, and `model/plot_noise.py` draws the noise spectrum from the `noise_model` bench of the same run. The noise spectrum is a `.noise` estimate with the chopper static, because ngspice has no periodic noise analysis. The layout is drawn by `layout/snapshot.py` from the amplifier's GDS.
+`doc/plots.py` draws the curves from the waveforms of a run's spec folder. The loop gain, start-up and dropout curves come from the whole run of commit ae7b35a, and the load step from a `signoff sim` run of `load_step` at tt. `model/plot_noise.py` draws the noise spectrum from a `signoff sim` run of `noise_model` at tt. The noise spectrum is a `.noise` estimate with the chopper static, because ngspice has no periodic noise analysis. The layout is drawn by `layout/snapshot.py` from the amplifier's GDS.
 
 ## Conditions of use
 
