@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With RST_N floating or tied high, the command register powers up at random.
      - major
      - Weak pull-downs on RST_N, TSCK and TSDI hold the controller in reset in mission mode.
-     - ``controller_reset`` on both levels: no unknown output after reset (``signoff sim`` at tt). ``startup_pins`` runs the whole IP through the 10 us VIN ramp and 5 us after it with RST_N, TSCK and TSDI open, and row ``startup_command_low`` holds the command nets below 0.16 V at every corner. Holds.
+     - ``controller_reset`` on both levels: no unknown output after reset (``signoff sim`` at tt). ``startup_pins`` runs the whole IP through the 10 us VIN ramp and 5 us after it with RST_N, TSCK and TSDI open (``signoff sim`` at every corner): the command nets reach 0.144 V at tt, 0.191 V at ss_cold and 0.089 V at ff_hot during the ramp, so row ``startup_command_low`` (0.16 V) is missed at ss_cold and stands in ``signoff/pending`` (design note "Command nets during power-up"). Open.
    * - B1
      - Aiming the unity gain at 0.5 to 0.6 MHz at tt puts it at 1.02 to 1.34 MHz at ss_cold with 200 mOhm.
      - major
@@ -200,7 +200,7 @@ The test mode was reviewed once the controller was routed and its netlist was si
      - The routed controller costs about 10 ms of analysis a timepoint in ngspice, twice the whole analog regulator. Every mission-mode bench at gate level would take about three times as long, and CI would not fit its time.
      - major
      - The benches that use the test mode, and ``startup_pins``, simulate the whole IP (``lonchop``) with the controller at gate level. The mission-mode benches simulate ``lonchop_core`` with the four command nets tied to VSS, where the controller in reset holds them (design note "Cost of the gate-level controller in ngspice").
-     - ``startup_pins`` with RST_N, TSCK and TSDI open, row ``startup_command_low`` at every corner. A gate-level ``startup`` over 60 us did not finish within 49 minutes at any corner, so ``startup`` stays on ``lonchop_core``.
+     - ``startup_pins`` with RST_N, TSCK and TSDI open, row ``startup_command_low`` at every corner: missed at ss_cold (see L4). A gate-level ``startup`` over 60 us did not finish within 49 minutes at any corner, so ``startup`` stays on ``lonchop_core``.
    * - T2
      - With each pin pull-down a single 0.42/20 um NMOS, the first gate-level ``dc_error_unchopped`` run took 19 minutes for 3.2 us. Devices of 8 um and more stalled the run once a pin went high.
      - major

@@ -72,6 +72,9 @@ The transistor figures below are from the whole `signoff run` of commit ae7b35a,
 | Controller bench | RTL and routed netlist, 4786 checks | 0 failures | 0 | met |
 | Controller reset | RTL and routed netlist in Icarus | 0 unknown outputs | 0 | met |
 | Controller flow | routed, slow and fast corners, 5% derate | 0 violations, least slack 0.197 ns (hold, fast) | 0, 0 ns | met |
+| Chopper held through the test mode | gate-level frame, clock running after it | 9.1e-8 V of phase swing (ff_hot) | 0.16 V | met |
+| Mux selection through the test mode | gate-level frames for BT, FB, PG and VOUT, then a wrong key | no wrong selection, mux off after the wrong key | 0 | met |
+| Command nets at power-up | 10 us VIN ramp, RST_N, TSCK and TSDI open | 0.191 V (ss_cold) | 0.16 V | missed, in `signoff/pending` |
 
 ## Commands
 
@@ -87,7 +90,7 @@ The transistor figures below are from the whole `signoff run` of commit ae7b35a,
 | `make crossings` | Runs each block's shortest bench at the corner crossings, outside CI |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The benches with the controller at gate level are the longest: about 4 minutes for each of the 30 unchopped mismatch samples, and 20 minutes or more for a readout at one corner when the 8 cores are shared.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The benches with the controller at gate level are the longest: about 4 minutes for each of the 30 unchopped mismatch samples when run alone and up to 16 minutes when the 8 cores are shared, and several minutes for each readout, mux and power-up run.
 
 ## Layout
 
