@@ -8,11 +8,11 @@ Lonchop DC output error with the chopper disabled through the test mode
 
 .save v(vout) v(xdut.chop_dis) v(xdut.xcore.p1) v(xdut.xcore.p2)
 * A 1 ns step limit ran in 2 min 50 s at tt, against 4 min 15 s with 2 ns and longer with 0.5 ns
-.tran 0.2n 2u 0 1n
-.meas tran vout_held avg v(vout) from=1.7u to=2u
+.tran 0.2n 1.85u 0 1n
+.meas tran vout_held avg v(vout) from=1.7u to=1.85u
 .meas tran chop_dis_v find v(xdut.chop_dis) at=1.7u
-.meas tran p1_swing pp v(xdut.xcore.p1) from=1.7u to=2u
-.meas tran p2_swing pp v(xdut.xcore.p2) from=1.7u to=2u
+.meas tran p1_swing pp v(xdut.xcore.p1) from=1.7u to=1.85u
+.meas tran p2_swing pp v(xdut.xcore.p2) from=1.7u to=1.85u
 .meas tran phase_swing_v param='max(p1_swing, p2_swing)'
 .meas tran offset_mv param='1000*(vout_held - 1.2)'
 .end

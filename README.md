@@ -90,7 +90,7 @@ The transistor figures below are from the whole `signoff run` of commit ae7b35a,
 | `make crossings` | Runs each block's shortest bench at the corner crossings, outside CI |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The benches with the controller at gate level are the longest: about 4 minutes for each of the 30 unchopped mismatch samples when run alone and up to 16 minutes when the 8 cores are shared, and several minutes for each readout, mux and power-up run.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The benches with the controller at gate level are the longest: about 3 minutes for the unchopped run at tt and more than 16 minutes for each of its 30 mismatch samples at ss_cold, and several minutes for each readout, mux and power-up run.
 
 ## Layout
 

@@ -13,3 +13,7 @@ The tie is checked at gate level by `startup_pins`. It runs the whole IP through
 ## Start-up
 
 The `startup` bench was first run on the whole IP with the pins open, to 60 us with a 10 ns step limit. In the clean-clone run of commit c2cd3f1, which shared the 8 cores with other runs, it had used 38 minutes of CPU at each corner after 49 minutes and had not finished. The first 2 us alone, with VIN still low, took 30 s for 812 timepoints when run by hand. `startup` therefore stays on `lonchop_core`, as in mission mode, and holds the start-up rows over its 120 us, while `startup_pins` covers the pins over the ramp.
+
+## Step limit
+
+A larger step limit does not shorten the gate-level runs. At tt, `dc_error_unchopped` (2 us, one frame) ran in 2 min 50 s with a 1 ns limit, 4 min 15 s with 2 ns, more than 5 min with 0.5 ns and more than 14 min with 20 ns, because longer steps across the controller's edges are rejected and retried. The bench uses 1 ns and ends 150 ns after the clock starts. At ss_cold a mismatch sample of the 2 us version took more than 16 minutes with the 1 ns limit, about six times as long as at tt, and this has not been traced.
