@@ -106,9 +106,8 @@ def run_model():
 
 # Noise bench
 
-def amplifier_devices(netlist):
-    """Transistors of lonchop_ea in the netlist: instance name to (model, drain, gate, source)."""
-    devices = {}
+def amplifier_lines(netlist):
+    """The words of each instance line inside the lonchop_ea subcircuit of the netlist."""
     inside = False
     for line in netlist.splitlines():
         words = line.split()
@@ -120,7 +119,15 @@ def amplifier_devices(netlist):
         if words[0].lower() == ".ends":
             inside = False
             continue
-        if inside and words[0][0] in "xX" and len(words) >= 6 and "fet" in words[5].lower():
+        if inside and words[0][0] in "xX":
+            yield words
+
+
+def amplifier_devices(netlist):
+    """Transistors of lonchop_ea in the netlist: instance name to (model, drain, gate, source)."""
+    devices = {}
+    for words in amplifier_lines(netlist):
+        if len(words) >= 6 and "fet" in words[5].lower():
             devices[words[0].lower()] = (words[5].lower(), *(word.lower() for word in words[1:4]))
     return devices
 
@@ -128,18 +135,8 @@ def amplifier_devices(netlist):
 def amplifier_resistors(netlist):
     """Resistors of lonchop_ea in the netlist: instance name to its two terminals."""
     resistors = {}
-    inside = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "lonchop_ea"
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and words[0][0] in "xX" and len(words) >= 5 and "res_" in words[4].lower():
+    for words in amplifier_lines(netlist):
+        if len(words) >= 5 and "res_" in words[4].lower():
             resistors[words[0].lower()] = (words[1].lower(), words[2].lower())
     return resistors
 
