@@ -39,15 +39,15 @@ RST_N is held low by a weak pull-down in the analog part, so the controller is i
 
 | Bench | Command | What it does |
 |---|---|---|
-| controller_sim | `tb/controller_sim.sh` | `tb/tctl_tb.sv` in Icarus on the RTL and on the routed netlist with the kit's cell models. A reference model in the testbench decodes the bits sampled since reset. It checks key entry of all 16 commands, single-bit errors in every key bit and six wrong keys, every reserved bit, short and long frames, one extra and one missing edge at every position for every command, and RST_N during a frame |
-| controller_reset | `tb/controller_reset.sh` | `tb/tctl_reset_tb.sv` on both levels. Counts output bits that are x or z from power-up with unknown inputs, through clocking in reset, release, a frame, and a second reset in a frame |
+| controller_sim | `tb/run_bench.sh tctl_tb checks failures` | `tb/tctl_tb.sv` in Icarus on the RTL and on the routed netlist with the kit's cell models. A reference model in the testbench decodes the bits sampled since reset. It checks key entry of all 16 commands, single-bit errors in every key bit and six wrong keys, every reserved bit, short and long frames, one extra and one missing edge at every position for every command, and RST_N during a frame |
+| controller_reset | `tb/run_bench.sh tctl_reset_tb unknown_outputs wrong_outputs` | `tb/tctl_reset_tb.sv` on both levels. Counts output bits that are x or z from power-up with unknown inputs, through clocking in reset, release, a frame, and a second reset in a frame |
 | controller_flow | `python3 tb/controller_flow.py` | Adds the detailed router's violation count to that of the stock KLayout deck on `6_final.gds`, then runs OpenSTA (`tb/flow_sta.tcl`) on `6_final.v` with `6_final.spef`, one corner at a time, with the derate of 0.95 early and 1.05 late |
 
 Both simulation benches need the routed netlist, so run `make flow` first. Each fails when a simulator can't compile or prints no count, and the flow bench fails on a missing file or an unparsed report. To run them at the typical corner, use:
 
     signoff sim signoff/lonchop.toml controller_sim controller_reset controller_flow --corner tt -j 2 --out build/tctl_sim
 
-The planted fault `tests/faults/key_bit_ignored.patch` makes the key compare ignore bit 0. Applied to a copy of the project with its build, `tb/controller_sim.sh` printed `failures = 63`, all from the RTL, because the fault does not rebuild the netlist.
+The planted fault `tests/faults/key_bit_ignored.patch` makes the key compare ignore bit 0. Applied to a copy of the project with its build, the `controller_sim` bench printed `failures = 63`, all from the RTL, because the fault does not rebuild the netlist.
 
 ## Flow
 
