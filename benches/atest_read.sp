@@ -10,6 +10,9 @@ Lonchop ATEST readout into the tester load
 * select 0 reads VOUT directly, 1 to 3 read FB, the pass gate and the bias test node through the
 * test buffer; the command register loads at the frame's 16th TSCK edge, 1.65 us in
 .save v(vout) v(atest) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en)
+* Gear integration. With the trapezoidal rule some gate-level runs took several times longer,
+* because the step was cut for convergence while the circuit was static.
+.option method=gear
 .tran 0.5n 21.7u 0 20n
 .meas tran vout_at find v(vout) at=21.65u
 .meas tran fb_at find v(xdut.xcore.fb) at=21.65u

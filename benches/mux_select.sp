@@ -21,6 +21,9 @@ RSCK sck4 tsck 1k
 RSDI sdi4 tsdi 1k
 
 .save v(atest) v(vout) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en) v(xdut.sel1) v(xdut.sel0) v(xdut.xcore.tb_en) v(vin)
+* Gear integration. With the trapezoidal rule some gate-level runs took several times longer,
+* because the step was cut for convergence while the circuit was static.
+.option method=gear
 .control
 tran 0.5n 16u 0 20n
 

@@ -50,8 +50,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - L4
      - With RST_N floating or tied high, the command register powers up at random.
      - major
-     - Weak pull-downs on RST_N, TSCK and TSDI hold the controller in reset in mission mode.
-     - ``controller_reset`` on both levels: no unknown output after reset (``signoff sim`` at tt). ``startup_pins`` runs the whole IP through the 10 us VIN ramp and 5 us after it with RST_N, TSCK and TSDI open (``signoff sim`` at every corner): the command nets reach 0.144 V at tt, 0.191 V at ss_cold and 0.089 V at ff_hot during the ramp, so row ``startup_command_low`` (0.16 V) is missed at ss_cold and stands in ``signoff/pending`` (design note "Command nets during power-up"). Open.
+     - Weak pull-downs on RST_N, TSCK and TSDI hold the controller in reset in mission mode, and weak pull-downs on the command nets hold them low while VIN is below the controller's working supply (T5).
+     - ``controller_reset`` on both levels: no unknown output after reset (``signoff sim`` at tt). ``startup_pins`` runs the whole IP through the 10 us VIN ramp and 5 us after it with RST_N, TSCK and TSDI open (``signoff sim`` at every corner): the command nets stay below 1.8 mV, row ``startup_command_low`` (0.16 V). Holds.
    * - B1
      - Aiming the unity gain at 0.5 to 0.6 MHz at tt puts it at 1.02 to 1.34 MHz at ss_cold with 200 mOhm.
      - major
@@ -200,11 +200,11 @@ The test mode was reviewed once the controller was routed and its netlist was si
      - The routed controller costs about 10 ms of analysis a timepoint in ngspice, twice the whole analog regulator. Every mission-mode bench at gate level would take about three times as long, and CI would not fit its time.
      - major
      - The benches that use the test mode, and ``startup_pins``, simulate the whole IP (``lonchop``) with the controller at gate level. The mission-mode benches simulate ``lonchop_core`` with the four command nets tied to VSS, where the controller in reset holds them (design note "Cost of the gate-level controller in ngspice").
-     - ``startup_pins`` with RST_N, TSCK and TSDI open, row ``startup_command_low`` at every corner: missed at ss_cold (see L4). A gate-level ``startup`` over 60 us did not finish within 49 minutes at any corner, so ``startup`` stays on ``lonchop_core``.
+     - ``startup_pins`` with RST_N, TSCK and TSDI open, row ``startup_command_low`` at every corner: met (see L4). A gate-level ``startup`` over 60 us did not finish within 49 minutes at any corner, so ``startup`` stays on ``lonchop_core``.
    * - T2
      - With each pin pull-down a single 0.42/20 um NMOS, the first gate-level ``dc_error_unchopped`` run took 19 minutes for 3.2 us. Devices of 8 um and more stalled the run once a pin went high.
      - major
-     - Each pull-down is four 0.42/2 um devices in series (design note "Test pin pull-downs and gate-level run time").
+     - Each pull-down became four 0.42/2 um devices in series (design note "Test pin pull-downs and gate-level run time"), and later a poly resistor (T5).
      - ``dc_error_unchopped``: 2 us with a whole frame in 4 min 7 s, CHOP_DIS at 1.8 V after the frame and the clock phases held to 73 nV of swing. Holds.
    * - T3
      - With ngspice's default reltol of 1e-3 and a 0.5 or 1 ns step, the gate-level controller missed the 16th TSCK edge and did not load the command.
@@ -216,3 +216,13 @@ The test mode was reviewed once the controller was routed and its netlist was si
      - minor
      - ``mux_select`` reads BT, FB, the pass gate and then VOUT, and takes a selection as right when the command nets carry the frame's bits and ATEST is within 50 mV of the selected node or has moved at least 50 mV towards it since the load. The datasheet gives the falling rate, so a tester allows for it.
      - ``mux_select`` at every corner, rows ``mux_selection`` and ``mux_off_after_wrong_key``.
+   * - T5
+     - With NMOS pull-downs on the pins, whose gates sit at VIN, the open RST_N rose to 0.39 V during the VIN ramp at ss_cold. With poly resistors there instead, RST_N stayed at VSS, but MUX_EN still rose to 0.19 V, because the flip-flops' outputs only leak while VIN is below the cells' working supply.
+     - major
+     - Each pin has a poly resistor of about 150 kOhm to VSS, and each command net one of about 500 kOhm (design note "Command nets during power-up").
+     - ``startup_pins`` at every corner: the command nets stay below 1.8 mV and RST_N below 0.07 mV, row ``startup_command_low``.
+   * - T6
+     - With the trapezoidal rule, a few of the 30 gate-level mismatch samples of ``dc_error_unchopped`` at ss_cold cut the step to picoseconds while the circuit was static. One ran for 28 minutes, and in CI the run passed its 30-minute limit and printed no spread.
+     - major
+     - The bench integrates with Gear's method (design note "Cost of the gate-level controller in ngspice").
+     - ``dc_error_unchopped`` at ss_cold with 30 samples: every sample in 1.5 to 3 minutes, the whole run in 10.5 minutes on 7 cores, and the same offsets as with the trapezoidal rule to six digits in the samples that finished with both.

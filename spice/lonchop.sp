@@ -5,8 +5,8 @@
 .subckt lonchop VIN VSS VOUT SENSE VREF CLK IBIAS ATEST TSCK TSDI RST_N
 XCORE VIN VSS VOUT SENSE VREF CLK IBIAS ATEST MUX_EN SEL1 SEL0 CHOP_DIS lonchop_core
 
-* test controller and its pin pull-downs
-XPD VIN VSS RST_N TSCK TSDI lonchop_pulldown
+* test controller and its pull-downs
+XPD VSS RST_N TSCK TSDI MUX_EN SEL1 SEL0 CHOP_DIS lonchop_pulldown
 XTCTL VIN VSS RST_N TSCK TSDI MUX_EN SEL1 SEL0 CHOP_DIS lonchop_tctl
 
 * command nets run about 100 um from the controller to the mux and the clock generator

@@ -1,18 +1,16 @@
-* Lonchop test pin pull-downs
-.subckt lonchop_pulldown VIN VSS RST_N TSCK TSDI
-* Four 0.42/2 um devices in series on each pin sink about 13 uA from a pin held at VIN, a 13 mV
-* drop across the tester's 1 kOhm, and hold an open pin within millivolts of VSS.
-* A single long device (8 um and more) slowed every gate-level transient by ten times or more.
-XMRST1 RST_N VIN RST1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRST2 RST1 VIN RST2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRST3 RST2 VIN RST3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRST4 RST3 VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSCK1 TSCK VIN SCK1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSCK2 SCK1 VIN SCK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSCK3 SCK2 VIN SCK3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSCK4 SCK3 VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDI1 TSDI VIN SDI1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDI2 SDI1 VIN SDI2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDI3 SDI2 VIN SDI3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDI4 SDI3 VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Lonchop test pin and command pull-downs
+.subckt lonchop_pulldown VSS RST_N TSCK TSDI MUX_EN SEL1 SEL0 CHOP_DIS
+* Poly resistors, not NMOS, so that an open pin is held at VSS from the start of the VIN ramp.
+* An NMOS with its gate at VIN is off below its threshold and let open RST_N rise to 0.39 V.
+* 0.35/26 um of xhigh poly is about 150 kOhm, 13 uA from a pin driven to 1.95 V.
+XRRST RST_N VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
+XRSCK TSCK VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
+XRSDI TSDI VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
+
+* About 500 kOhm on each command net holds it low while VIN is below the controller's working supply,
+* where the flip-flops' outputs only leak. It draws 4 uA from a bit set in test mode and nothing in mission mode.
+XRMEN MUX_EN VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=87
+XRSEL1 SEL1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=87
+XRSEL0 SEL0 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=87
+XRCDIS CHOP_DIS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=87
 .ends lonchop_pulldown

@@ -38,7 +38,7 @@ TSCK, TSDI, RST_N -> lonchop_pulldown -> lonchop_tctl (key 0xA5) -> MUX_EN, SEL,
 | Divider | `spice/lonchop_div.sp` | Two strings of ten 2.85 x 70 um res_high_po segments, 3.6 pF across each |
 | Bias | `spice/lonchop_bias.sp` | Flat mirrors from the 1 uA input, constant-gm core with start-up, bias test node |
 | Test mux | `spice/lonchop_mux.sp` | Decoder, break-before-make drivers, T-switches shunted when off, series res_high_po (and 1.7 kOhm more on the buffered path), MOS clamps |
-| Pin pull-downs | `spice/lonchop_pulldown.sp` | Weak NMOS pull-downs on RST_N, TSCK and TSDI |
+| Pull-downs | `spice/lonchop_pulldown.sp` | Poly resistors to VSS on RST_N, TSCK, TSDI and the four command nets |
 | Test controller | `rtl/lonchop_tctl.sv` | Frame shift register, bit counter, key compare and command register, routed by `flow/flow.sh`; its SPICE is written to `build/flow/lonchop_tctl.sp` |
 | Core | `spice/lonchop_core.sp` | The analog blocks wired, 3.6 pF at VREF, with the controller's four command nets as ports |
 | Top | `spice/lonchop.sp` | `lonchop_core`, the pull-downs and the controller, with the pins of the datasheet |
@@ -64,7 +64,7 @@ The transistor figures below are from the whole `signoff run` of commit ae7b35a,
 | Driver swing, low and high | pass gate as load | 0.014 V and 0.012 V | 0.25 V | met |
 | Driver phase margin | 0.1 and 10 mA | 72.9 deg | 50 deg | met |
 | Amplifier gain, extracted | static phases, alone | 35.65 dB (ss_cold), `lonchop_ea.toml` | 34 dB | met |
-| Spread, chopped and held | ss_cold, sigma of 30 | 1.23 and 2.71 mV | ratio above 1 | met (ratio 2.19) |
+| Spread, chopped and held | ss_cold, sigma of 30, held through the test mode (held: `signoff sim` of dc_error_unchopped) | 1.23 and 2.71 mV | ratio above 1 | met |
 | Undershoot (stretch) | 0.1 to 10 mA, 1 us edge | 12.4 mV | 50 mV | met |
 | ATEST reading of VOUT (stretch) | 20 us, 1 MOhm and 50 pF | 1.18 mV | 2 mV | met |
 | Noise (model, estimate) | 10 mA, 10 Hz to 100 kHz, chopper static, pair flicker removed | 38.2 uVrms (tt) | 60 uVrms | met |
@@ -74,7 +74,7 @@ The transistor figures below are from the whole `signoff run` of commit ae7b35a,
 | Controller flow | routed, slow and fast corners, 5% derate | 0 violations, least slack 0.197 ns (hold, fast) | 0, 0 ns | met |
 | Chopper held through the test mode | gate-level frame, clock running after it | 9.1e-8 V of phase swing (ff_hot) | 0.16 V | met |
 | Mux selection through the test mode | gate-level frames for BT, FB, PG and VOUT, then a wrong key | no wrong selection, mux off after the wrong key | 0 | met |
-| Command nets at power-up | 10 us VIN ramp, RST_N, TSCK and TSDI open | 0.191 V (ss_cold) | 0.16 V | missed, in `signoff/pending` |
+| Command nets at power-up | 10 us VIN ramp, RST_N, TSCK and TSDI open | 1.8 mV (ff_hot) | 0.16 V | met |
 
 ## Commands
 
@@ -90,7 +90,7 @@ The transistor figures below are from the whole `signoff run` of commit ae7b35a,
 | `make crossings` | Runs each block's shortest bench at the corner crossings, outside CI |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The benches with the controller at gate level are the longest: about 3 minutes for the unchopped run at tt and more than 16 minutes for each of its 30 mismatch samples at ss_cold, and several minutes for each readout, mux and power-up run.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The benches with the controller at gate level are the longest. The unchopped run takes 2 to 3 minutes for each of its 30 mismatch samples at ss_cold, and the readout, mux and power-up runs several minutes each.
 
 ## Layout
 

@@ -23,7 +23,7 @@ The tables below say which run each figure comes from, and whether it comes from
 
 The IP is in mission mode whenever RST_N is low, and you must leave RST_N open or drive it low in the application. Its pull-down holds the test controller in reset from power-up, and in reset the test mux is off and the chopper runs. Only a tester drives RST_N high.
 
-Each of RST_N, TSCK and TSDI has an NMOS pull-down of 0.42/8 um to VSS. It sinks about 13 uA from a pin driven to VIN and nothing from a low pin.
+Each of RST_N, TSCK and TSDI has a poly resistor of about 150 kOhm to VSS, which holds an open pin low from the start of the VIN ramp. It sinks about 13 uA from a pin driven to VIN and nothing from a low pin. The four command nets inside the IP each have about 500 kOhm to VSS, so they stay low while VIN is below the controller's working supply.
 
 ## Test frame
 
@@ -60,7 +60,7 @@ Each figure is the worst over the corners that the row runs at (tt, ss_cold and 
 | Mean VOUT error (mV) | 1 mA, chopping | 0.91 | ff_hot (tt 0.43) | 10 |
 | Chopped minus static mean VOUT (mV) | 1 mA, 10 kOhm reference source | 0.20 | ss_cold | 1 (project row) |
 | Untrimmed error, worst of 30 (mV) | ss_cold, 1 mA, mean of the static phases | 2.84 | sample 29 | 10 |
-| Error spread, sigma of 30 (mV) | ss_cold, chopped / chopper held, in that run through the CHOP_DIS pin of the core | 1.23 / 2.71 | | ratio above 1 |
+| Error spread, sigma of 30 (mV) | ss_cold, chopped / chopper held through the test mode (held: signoff sim of dc_error_unchopped) | 1.23 / 2.71 | | ratio above 1 |
 | Static VOUT error (mV) | no load to 10 mA, mean of the phases | 5.57 | ss_cold, 10 mA | 10 (project row) |
 | Chopped VOUT error (mV) | 10 mA, 200 mOhm, no mismatch | 9.23 | ss_cold | 10 (project row) |
 | Dropout (mV) | 10 mA, -40 / 27 / 105 C, larger of static and chopped | 233.7 | ss_cold, -40 C, chopped | 250 |
@@ -150,8 +150,8 @@ RTL and routed gate netlist in Icarus, and OpenSTA on the routed block, at one c
 - The static load regulation comes from the amplifier's finite gain: VOUT is 5 to 6 mV high at no load and 5 to 6 mV low at 10 mA, and chopping adds up to 3.7 mV at 10 mA.
 - A reading of FB, the pass gate or the bias node on ATEST goes through the test buffer and its 1.7 kOhm resistor, and can be 20 mV off at the pass gate. Use it as an estimate.
 - The test buffer sinks only its bias current, so a buffered reading falls at about 0.2 V/us into the tester's 50 pF and rises much faster. When you step from a higher node to a lower one, allow about 5 us per volt before you read. VOUT is read through its own switch and settles within about 1 us either way.
-- RST_N, TSCK and TSDI each sink about 13 uA while driven to VIN, through their pull-downs. In mission mode they are low and draw nothing.
+- RST_N, TSCK and TSDI each sink about 13 uA while driven to VIN, through their pull-downs. Each command bit set in test mode draws about 4 uA more from VIN. In mission mode the pins and the command nets are low and draw nothing.
 
 ## Not yet done
 
-The leakage-compensated switched-RC filter on the reference input is not built. With RST_N, TSCK and TSDI open, the command nets reach 0.191 V at ss_cold during the VIN ramp, above the 0.16 V that row `startup_command_low` allows, and the cause is not traced yet. `signoff/pending` lists both, with every row not yet met.
+The leakage-compensated switched-RC filter on the reference input is not built, and `signoff/pending` lists it.

@@ -16,4 +16,12 @@ The `startup` bench was first run on the whole IP with the pins open, to 60 us w
 
 ## Step limit
 
-A larger step limit does not shorten the gate-level runs. At tt, `dc_error_unchopped` (2 us, one frame) ran in 2 min 50 s with a 1 ns limit, 4 min 15 s with 2 ns, more than 5 min with 0.5 ns and more than 14 min with 20 ns, because longer steps across the controller's edges are rejected and retried. The bench uses 1 ns and ends 150 ns after the clock starts. At ss_cold a mismatch sample of the 2 us version took more than 16 minutes with the 1 ns limit, about six times as long as at tt, and this has not been traced.
+A larger step limit does not shorten the gate-level runs. At tt, `dc_error_unchopped` (2 us, one frame) ran in 2 min 50 s with a 1 ns limit, 4 min 15 s with 2 ns, more than 5 min with 0.5 ns and more than 14 min with 20 ns, because longer steps across the controller's edges are rejected and retried. The bench uses 1 ns and ends 150 ns after the clock starts. At ss_cold a mismatch sample of the 2 us version took more than 16 minutes with the 1 ns limit, about six times as long as at tt.
+
+## Slow mismatch samples
+
+CI printed no spread for the unchopped mismatch run, whose slowest samples run close to or past the 30-minute limit of a run. A run of all 30 samples of the 1.85 us bench at ss_cold (`signoff sim signoff/lonchop.toml dc_error_unchopped --corner ss_cold`) showed that most samples take 2 to 3 minutes with about 3200 timepoints, but a few take much longer. Sample 2 took 28 minutes for 11204 timepoints, samples 6, 7 and 16 took about 20, 12 and 10 minutes, and sample 1 was stopped after 40 minutes. A copy of sample 2 that saved every node spent 5577 of its first 6162 timepoints between 350 and 393 ns, after a TSCK edge, while no node swung back and forth by more than 0.1 uV. The step was cut for convergence, not for accuracy. Raising `itl4` to 50 did not help, as the slowest sample of the pull-down resistor version still ran after 26 minutes.
+
+With `method=gear` the slowest sample of the pull-down resistor version ran in 3 min 20 s instead of more than 18 minutes. The trapezoidal rule's point-to-point ringing on the static circuit is the likely cause. `dc_error_unchopped` uses Gear integration, which damps it and does not bear on a DC error. The other samples printed the same offsets with either method, to six digits.
+
+The same happened in `atest_read` and `mux_select` after the pull-downs became resistors. `atest_read` reading VOUT at tt took 1007 s for 10318 timepoints, against 337 s for 6632 timepoints before, and `mux_select` at tt passed 21 minutes. Both benches use Gear integration as well.

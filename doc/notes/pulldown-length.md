@@ -22,3 +22,7 @@ The single 8 um device stalled once TSDI first went high, at 0.4 us. A lone pull
 ## Fix
 
 Each pull-down is four 0.42/2 um devices in series. It sinks about 13 uA from a pin held at VIN, which drops 13 mV across the tester's 1 kOhm, and nothing in mission mode, where the pins are low.
+
+## Later change
+
+The NMOS stacks were replaced by xhigh poly resistors, which hold an open pin low from the start of the VIN ramp (note "Command nets during power-up"). A gate-level `startup_pins` run at ss_cold took about 6 minutes with them, as with the stacks.
