@@ -13,3 +13,7 @@ The test buffer sinks only its bias current into the tester's 50 pF, and at ss_c
 ## Fix
 
 `mux_select` checks each frame's command nets, and takes a buffered reading as right when ATEST is within 50 mV of the selected node or has moved at least 50 mV towards it since the load. The datasheet states the falling rate, and `atest_read` still holds each reading 20 us after its frame.
+
+## Pass gate at ss_cold
+
+Row `atest_read_buffered` is a stretch row at tt. A run of `atest_read` at every corner (`signoff sim signoff/lonchop.toml atest_read --corner tt,ss_cold,ff_hot`) read the pass gate at ss_cold 184 mV low 20 us after the frame (0.779 V on ATEST against 0.963 V), against 6.0 mV at tt and 6.7 mV at ff_hot. The cause has not been traced. The datasheet gives the figure, and the reading stays an estimate.
