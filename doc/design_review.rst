@@ -222,7 +222,7 @@ The test mode was reviewed once the controller was routed and its netlist was si
      - Each pin has a poly resistor of about 150 kOhm to VSS, and each command net one of about 500 kOhm (design note "Command nets during power-up").
      - ``startup_pins`` at every corner: the command nets stay below 1.8 mV and RST_N below 0.07 mV, row ``startup_command_low``.
    * - T6
-     - With the trapezoidal rule, a few of the 30 gate-level mismatch samples of ``dc_error_unchopped`` at ss_cold cut the step to picoseconds while the circuit was static. One ran for 28 minutes, and in CI the run passed its 30-minute limit and printed no spread.
+     - With the trapezoidal rule, a few of the 30 gate-level mismatch samples of ``dc_error_unchopped`` at ss_cold cut the step to picoseconds while the circuit was static. One ran for 28 minutes and another was stopped after 40, against a 30-minute limit a run, and CI printed no spread.
      - major
      - The bench integrates with Gear's method (design note "Cost of the gate-level controller in ngspice").
      - ``dc_error_unchopped`` at ss_cold with 30 samples: every sample in 1.5 to 3 minutes, the whole run in 10.5 minutes on 7 cores, and the same offsets as with the trapezoidal rule to six digits in the samples that finished with both.

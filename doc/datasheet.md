@@ -23,7 +23,7 @@ The tables below say which run each figure comes from, and whether it comes from
 
 The IP is in mission mode whenever RST_N is low, and you must leave RST_N open or drive it low in the application. Its pull-down holds the test controller in reset from power-up, and in reset the test mux is off and the chopper runs. Only a tester drives RST_N high.
 
-Each of RST_N, TSCK and TSDI has a poly resistor of about 150 kOhm to VSS, which holds an open pin low from the start of the VIN ramp. It sinks about 13 uA from a pin driven to VIN and nothing from a low pin. The four command nets inside the IP each have about 500 kOhm to VSS, so they stay low while VIN is below the controller's working supply.
+Each of RST_N, TSCK and TSDI has a poly resistor of about 150 kOhm to VSS, which holds an open pin low from the start of the VIN ramp. It sinks up to about 13 uA from a pin driven to VIN (at 1.95 V) and nothing from a low pin. The four command nets inside the IP each have about 500 kOhm to VSS, so they stay low while VIN is below the controller's working supply.
 
 ## Test frame
 
@@ -151,7 +151,7 @@ RTL and routed gate netlist in Icarus, and OpenSTA on the routed block, at one c
 - The static load regulation comes from the amplifier's finite gain: VOUT is 5 to 6 mV high at no load and 5 to 6 mV low at 10 mA, and chopping adds up to 3.7 mV at 10 mA.
 - A reading of FB, the pass gate or the bias node on ATEST goes through the test buffer and its 1.7 kOhm resistor. It can be 20 mV off at the pass gate at tt, and read the pass gate 184 mV low at ss_cold (`signoff sim` of atest_read). Use it as an estimate.
 - The test buffer sinks only its bias current, so a buffered reading falls at about 0.2 V/us into the tester's 50 pF and rises much faster. When you step from a higher node to a lower one, allow about 5 us per volt before you read. VOUT is read through its own switch and settles within about 1 us either way.
-- RST_N, TSCK and TSDI each sink about 13 uA while driven to VIN, through their pull-downs. Each command bit set in test mode draws about 4 uA more from VIN. In mission mode the pins and the command nets are low and draw nothing.
+- RST_N, TSCK and TSDI each sink up to about 13 uA while driven to VIN, through their pull-downs. Each command bit set in test mode draws up to about 4 uA more from VIN. In mission mode the pins and the command nets are low and draw nothing.
 
 ## Not yet done
 
