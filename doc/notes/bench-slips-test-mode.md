@@ -11,3 +11,7 @@ With its `.meas` lines in the netlist and a `.control` block that calls `run`, `
 ## Reset pin probe in startup_pins
 
 The first `startup_pins` runs asked for `v(xdut.rst_n)`, but RST_N is a port of `lonchop`, so its net sits at the top as `rst_n`. All three corners failed on the missing vector. The probe is now `v(rst_n)`.
+
+## Overshoot figure under the wrong bench
+
+When `startup_pins` was added to `signoff/lonchop.toml`, it was placed between the `post` and `as_printed` keys of `startup`, so `as_printed = ["overshoot_mv"]` went to `startup_pins`. The clean-clone CI run of commit ea8138c passed, but printed stretch row `startup_overshoot` as not measured, because signoff takes 0.92 mV against a 60 mV bar as a figure that may lack its prefix. The key is back under `startup`.
