@@ -18,6 +18,7 @@ end=$(date +%s)
 echo "flow: run time $((end - start)) s"
 echo "flow_time_s = $((end - start))" > "$work/flow_time.txt"
 
-# Convert the routed netlist to SPICE
-test -s "$results/6_final.v"
-python3 flow/netlist_spice.py "$results/6_final.v" -o "$work/lonchop_tctl.sp"
+# Write the routed block with its power pins, and give its names the form ngspice reads
+test -s "$results/6_final.odb"
+CDL_ODB="$results/6_final.odb" CDL_OUT="$work/lonchop_tctl.cdl" openroad -no_init -exit flow/write_cdl.tcl
+python3 flow/cdl_spice.py "$work/lonchop_tctl.cdl" -o "$work/lonchop_tctl.sp"

@@ -51,7 +51,7 @@ The planted fault `tests/faults/key_bit_ignored.patch` makes the key compare ign
 
 ## Flow
 
-`flow/flow.sh` (or `make flow`) runs the stock flow with `flow/config.mk` and `flow/constraint.sdc` into `build/flow`, including its KLayout DRC, then writes `build/flow/lonchop_tctl.sp` with `flow/netlist_spice.py`. The flow repairs timing at ss_100C_1v60 and ff_n40C_1v95 after the clock tree is built (`flow/post_cts.tcl`), with a hold margin of 0.2 ns.
+`flow/flow.sh` (or `make flow`) runs the stock flow with `flow/config.mk` and `flow/constraint.sdc` into `build/flow`, including its KLayout DRC, then writes `build/flow/lonchop_tctl.sp` from OpenROAD's `write_cdl` and `flow/cdl_spice.py`. The flow repairs timing at ss_100C_1v60 and ff_n40C_1v95 after the clock tree is built (`flow/post_cts.tcl`), with a hold margin of 0.2 ns.
 
 The constraints take a 100 ns TSCK period, TSDI and RST_N launched from the falling edge with 10 ns of tester skew, 2 ns input edges, and 20 fF on each output with a 20 ns output budget. The 1 ns clock uncertainty applies to setup only. RST_N is timed as if it were released with TSCK low.
 
@@ -71,9 +71,11 @@ These are the figures of the run of `make flow` on the committed configuration, 
 
 ## SPICE netlist
 
-`flow/netlist_spice.py` reads the routed Verilog and writes one X line per cell, with the pins in the order of the cell's `.subckt` line in the kit's `sky130_fd_sc_hd.spice`. VPWR and VPB go to VIN, VGND and VNB to VSS. A cell whose subcircuit has no devices (fill_1 to fill_8, tapvpwrvgnd_1) is dropped and counted in the header. Decap cells are kept. The routed `6_final.v` holds neither fillers nor taps, and this flow places no decaps. A cell unknown to the kit or a line that can't be parsed stops the converter with an error. The tests are in `tests/test_flow_netlist.py`.
+OpenROAD's `write_cdl` (`flow/write_cdl.tcl`) writes the routed database `6_final.odb` with its power pins, taking each cell's pin order from the platform's CDL masters (`$FLOW_HOME/platforms/sky130hd/cdl/sky130hd.cdl`). Those masters list the pins of every cell in the same order as the kit's `sky130_fd_sc_hd.spice`, which was compared once for the whole library. `flow/cdl_spice.py` then makes three changes that ngspice and `lonchop.sp` need: VDD becomes VIN, escaped bus bits and other characters outside `[A-Za-z0-9_]` in instance and net names become underscores (`count_q\[1\]` becomes `count_q_1`, `sel[0]` the port SEL0), and the ports are put in the order that `lonchop.sp` instantiates. It stops with an error on a missing or extra port, a line that is not an instance, or two names that would become one. The tests are in `tests/test_cdl_spice.py`.
 
-Tie cells (conb_1) are replaced by their rail. Their resistors are `sky130_fd_pr__res_generic_po`, which the kit's combined models (`libs.tech/combined/sky130.lib.spice`) don't define, so a netlist that kept them would not load. The routed netlist has no tie cells at present.
+The netlist holds the 68 cells of `6_final.v` and the 30 tap cells, whose kit subcircuits are empty. `make tctl` printed the same figures from it as from the earlier netlist, which was converted from `6_final.v`, to within 2e-5 of each figure (the instances come in another order).
+
+Tie cells (conb_1) would be kept. Their resistors are `sky130_fd_pr__res_generic_po`, which the kit's combined models (`libs.tech/combined/sky130.lib.spice`) don't define, so such a netlist would not load and every gate-level bench would fail. The routed netlist has no tie cells at present.
 
 The cell SPICE is not copied. A deck that includes `build/flow/lonchop_tctl.sp` must also include the kit's `sky130_fd_sc_hd.spice`.
 
