@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: regulation ea_open crossings layout layout_png test pytest signoff
+.PHONY: regulation ea_open crossings layout layout_png test pytest signoff ci_profile
 
 # Run the regulator's main bench at one corner
 regulation:
@@ -33,6 +33,10 @@ layout:
 # Redraw the layout snapshot in doc/
 layout_png: layout
 	klayout -zz -r layout/snapshot.py
+
+# Print the CPU time of each bench, check and fault of the last sign-off run
+ci_profile:
+	python3 doc/run_times.py build/signoff
 
 # Run the unit tests, then the whole sign-off on every configuration
 test: pytest signoff
