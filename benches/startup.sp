@@ -6,7 +6,9 @@ Lonchop start-up from a 10 us VIN ramp at 1 mA
 RLOAD vout 0 1.2k
 
 .save v(vout)
-.tran 1n 120u 0 2n
+* VOUT stays within 0.1 mV of its final value from 25 us to 120 us at ss_cold, so the run ends at
+* 40 us. A VOUT still outside the band at the end fails the measure.
+.tran 1n 40u 0 2n
 .control
 run
 wrdata startup.txt v(vout)
