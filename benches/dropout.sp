@@ -5,20 +5,34 @@ Lonchop dropout at 10 mA, static and chopping
 .save v(vout) v(vin) v(xdut.pg) v(xdut.eo)
 .control
 * static phase 0, DC sweep of VIN from 1.6 V down
-dc VIN 1.6 1.1 -0.002
+* Every point needs gmin stepping, so the sweep takes 10 mV steps to 1.4 V and 2 mV steps from there
+* to 1.2 V, below which the static operating point is lost. VOUT fell 12 mV at 1.304 V at ss_cold, -40 C.
+dc VIN 1.6 1.4 -0.01
 wrdata dropout.txt v(vout) v(xdut.pg) v(xdut.eo)
+
+* stop the chopped ramp 25 mV below the static VOUT at 1.6 V, well past the 12 mV fall
+let stop_level = v(vout)[0] - 0.025
+set stop_level = $&stop_level
+
+set appendwrite
+dc VIN 1.398 1.2 -0.002
+wrdata dropout.txt v(vout) v(xdut.pg) v(xdut.eo)
+unset appendwrite
 echo "dropout: static sweep written"
 
-* chopping, VIN ramped from 1.7 V to 1.25 V at 8.75 mV/us with a 1.6 V clock
-* The loop settles above 1.6 V. At tt the ramp read VOUT at 1.6 V within 0.3 mV of a settled chopped run.
+* chopping, VIN ramped from 1.63 V down at 8.75 mV/us with a 1.6 V clock
+* The loop settles within 1.5 us of the start, 3.4 us before VIN passes 1.6 V, where VOUT is read.
 alterparam vdd=1.25
-alterparam vstart=1.36
-alterparam ramp=51.43u
+alterparam vstart=1.304
+alterparam ramp=43.43u
 alterparam clk_level=1.6
 alterparam chop=1
 reset
-tran 0.5n 51.4u 0 1n
-linearize v(vin) v(vout)
+stop when v(vout) < $stop_level
+tran 0.5n 43.4u 0 1n
+
+* write the time points as simulated; linearize would pad the stopped run to 43.4 us with zeros,
+* so the measurement resamples them onto 0.5 ns steps itself
 wrdata chopped.txt v(vin) v(vout)
 echo "dropout: chopped ramp written"
 .endc

@@ -140,6 +140,15 @@ def dropout_at(vin, vout, fall):
     return vin_drop, share, k, vin_drop - edge
 
 
+def resample(time, values, step):
+    """Waveforms interpolated linearly onto even steps from the first time point to the last."""
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the time points must rise")
+    count = int(math.floor((time[-1] - time[0]) / step + 1e-9)) + 1
+    grid = time[0] + step * np.arange(count)
+    return grid, [np.interp(grid, time, value) for value in values]
+
+
 def period_means(time, values, period):
     """Means of each waveform over the whole periods of a run, from its start."""
     count = int(math.floor((time[-1] - time[0]) / period + 1e-9))
@@ -173,7 +182,8 @@ def report_dropout(folder):
     print(f"eo_drop = {interpolate(amplifier, k, share):.5g}")
     print(f"dropout_static_mv = {static * 1e3:.5g}")
     time, (ramp_vin, ramp_vout) = read_columns(folder / "chopped.txt", 2)
-    chopped = ramp_dropout(*period_means(time, [ramp_vin, ramp_vout], 100e-9), 1.6, fall)
+    grid, ramp = resample(time, [ramp_vin, ramp_vout], 0.5e-9)
+    chopped = ramp_dropout(*period_means(grid, ramp, 100e-9), 1.6, fall)
     print(f"dropout_chopped_mv = {chopped * 1e3:.5g}")
     print(f"dropout_mv = {max(static, chopped) * 1e3:.5g}")
 

@@ -231,6 +231,34 @@ def test_period_means_of_a_square_wave():
         measure.period_means(time[:300], [square[:300]], 100e-9)
 
 
+def test_resample_a_ramp_on_uneven_steps():
+    time = np.array([0, 0.2e-9, 1.3e-9, 1.4e-9, 2.6e-9])
+    grid, (ramp, square) = measure.resample(time, [3 - 2e9 * time, time ** 2 * 1e18], 0.5e-9)
+    assert grid == pytest.approx(np.arange(6) * 0.5e-9, abs=1e-15)
+    assert ramp == pytest.approx(3 - np.arange(6), abs=1e-9)
+    assert square[2] == pytest.approx(0.2 ** 2 + (1.3 ** 2 - 0.2 ** 2) * 0.8 / 1.1)
+    with pytest.raises(measure.MeasureError):
+        measure.resample(time[::-1], [time], 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.resample(time[:1], [time[:1]], 0.5e-9)
+
+
+def test_dropout_from_uneven_steps_stopped_early(tmp_path, capsys):
+    vin, vout = sweep(0.15)
+    write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
+    time, ramp_vin, ramp_vout = chopped_ramp(0.15, 0.05)
+    even = measure.ramp_dropout(*measure.period_means(time, [ramp_vin, ramp_vout], 100e-9), 1.6, 0.012)
+    # keep a random two thirds of the points, up to 42 us, as a transient stopped past the fall
+    rng = np.random.default_rng(1)
+    keep = np.sort(rng.choice(np.nonzero(time < 42e-6)[0], size=56000, replace=False))
+    keep[0] = 0
+    write(tmp_path / "chopped.txt", zip(time[keep], ramp_vin[keep], time[keep], ramp_vout[keep]))
+    measure.report_dropout(tmp_path)
+    printed = printed_values(capsys)
+    assert float(printed["dropout_chopped_mv"]) == pytest.approx(even * 1e3, abs=0.5)
+    assert float(printed["dropout_chopped_mv"]) == pytest.approx((1.6 - 0.012 / 0.051 - 1.188) * 1e3, abs=2)
+
+
 def test_dropout_refuses_a_rising_sweep_and_no_fall(tmp_path):
     vin, vout = sweep(0.2)
     time, ramp_vin, ramp_vout = chopped_ramp(0.2, 0)
