@@ -21,14 +21,15 @@ foreach source 10k 39k
   let vout_mv = 1000*(v(vout) - 1.2)
   set static1 = $&vout_mv
 
-  * chop for 20 us and average the last 50 whole periods
+  * chop for 10 us and average the last 50 whole periods
+  * At ss_cold the chopped mean VOUT over 4.95 to 9.95 us was within 3 uV of its mean over 14.95 to 19.95 us.
   alterparam chop=1
   alterparam chop_phase=0
   reset
-  tran 0.5n 20u 0 1n
-  meas tran vout_chop avg v(vout) from=14.95u to=19.95u
-  meas tran vrefs_current avg i(VREFS) from=14.95u to=19.95u
-  meas tran eo_pp pp v(xdut.eo) from=18.95u to=19.95u
+  tran 0.5n 9.95u 0 1n
+  meas tran vout_chop avg v(vout) from=4.95u to=9.95u
+  meas tran vrefs_current avg i(VREFS) from=4.95u to=9.95u
+  meas tran eo_pp pp v(xdut.eo) from=8.95u to=9.95u
 
   * keep the figures of this source
   let chop_mv = 1000*(vout_chop - 1.2)
