@@ -20,18 +20,27 @@ wrdata dropout.txt v(vout) v(xdut.pg) v(xdut.eo)
 unset appendwrite
 echo "dropout: static sweep written"
 
-* chopping, VIN ramped from 1.63 V down at 8.75 mV/us with a 1.6 V clock
-* The loop settles within 1.5 us of the start, 3.4 us before VIN passes 1.6 V, where VOUT is read.
-alterparam vdd=1.25
-alterparam vstart=1.304
-alterparam ramp=43.43u
+* chopping with VIN held at 1.6 V and a 1.6 V clock; the last 10 periods give the ramp's reference
+* The loop settles within 1.5 us of the static operating point at 10 mA.
+alterparam vdd=1.6
+alterparam vstart=1
 alterparam clk_level=1.6
 alterparam chop=1
 reset
-stop when v(vout) < $stop_level
-tran 0.5n 43.4u 0 1n
+tran 0.5n 2.95u 0 1n
+wrdata hold.txt v(vout)
+echo "dropout: chopped hold written"
 
-* write the time points as simulated; linearize would pad the stopped run to 43.4 us with zeros,
+* chopping, VIN ramped from 1.52 V down at 8.75 mV/us
+* The chopped VOUT fell 12 mV at 1.412 V at ss_cold, -40 C, 12 us into the ramp.
+alterparam vdd=1.25
+alterparam vstart=1.216
+alterparam ramp=30.86u
+reset
+stop when v(vout) < $stop_level
+tran 0.5n 30.8u 0 1n
+
+* write the time points as simulated; linearize would pad the stopped run to 30.8 us with zeros,
 * so the measurement resamples them onto 0.5 ns steps itself
 wrdata chopped.txt v(vin) v(vout)
 echo "dropout: chopped ramp written"

@@ -160,20 +160,32 @@ def period_means(time, values, period):
             for value in values]
 
 
-def ramp_dropout(vin, vout, start, fall):
-    """Dropout from period means of a falling VIN ramp: VOUT is taken at VIN = start, then VIN - VOUT where it has fallen by fall."""
+def ramp_dropout(vin, vout, reference, fall):
+    """Dropout from period means of a falling VIN ramp: VIN - VOUT where VOUT has fallen by fall below reference."""
     if np.any(np.diff(vin) >= 0):
         raise MeasureError("VIN must fall through the ramp")
-    if not vin[-1] < start < vin[0]:
-        raise MeasureError(f"the ramp does not pass through {start:g} V")
-    below = vin < start
-    reference = np.interp(start, vin[::-1], vout[::-1])
-    _, _, _, dropout = dropout_at(np.concatenate([[start], vin[below]]), np.concatenate([[reference], vout[below]]), fall)
-    return dropout
+    edge = reference - fall
+    below = np.nonzero(vout < edge)[0]
+    if len(below) == 0:
+        raise MeasureError(f"VOUT never falls {fall * 1e3:g} mV within the ramp")
+    k = below[0]
+    if k == 0:
+        raise MeasureError("the ramp starts below the fall")
+    share = (vout[k - 1] - edge) / (vout[k - 1] - vout[k])
+    return interpolate(vin, k, share) - edge
+
+
+def hold_mean(time, value, period, count):
+    """Mean of a waveform over its last count whole periods."""
+    grid, (even,) = resample(time, [value], 0.5e-9)
+    (means,) = period_means(grid, [even], period)
+    if len(means) < count:
+        raise MeasureError(f"the hold is shorter than {count} periods")
+    return float(np.mean(means[-count:]))
 
 
 def report_dropout(folder):
-    """Dropout from the static sweep and from the chopped ramp; the row takes the larger."""
+    """Dropout from the static sweep and from the chopped ramp, read against the chopped VOUT held at 1.6 V; the row takes the larger."""
     fall = 0.012
     vin, (vout, gate, amplifier) = read_columns(folder / "dropout.txt", 3)
     vin_drop, share, k, static = dropout_at(vin, vout, fall)
@@ -181,9 +193,11 @@ def report_dropout(folder):
     print(f"pg_drop = {interpolate(gate, k, share):.5g}")
     print(f"eo_drop = {interpolate(amplifier, k, share):.5g}")
     print(f"dropout_static_mv = {static * 1e3:.5g}")
+    time, (hold,) = read_columns(folder / "hold.txt", 1)
+    reference = hold_mean(time, hold, 100e-9, 10)
     time, (ramp_vin, ramp_vout) = read_columns(folder / "chopped.txt", 2)
     grid, ramp = resample(time, [ramp_vin, ramp_vout], 0.5e-9)
-    chopped = ramp_dropout(*period_means(grid, ramp, 100e-9), 1.6, fall)
+    chopped = ramp_dropout(*period_means(grid, ramp, 100e-9), reference, fall)
     print(f"dropout_chopped_mv = {chopped * 1e3:.5g}")
     print(f"dropout_mv = {max(static, chopped) * 1e3:.5g}")
 

@@ -179,12 +179,20 @@ def chopped_ramp(knee, sag):
     return time, vin, vout
 
 
+def write_hold(path, level):
+    """3 us of VOUT held at VIN = 1.6 V, settling from 5 mV above level, with a 10 MHz square ripple."""
+    time = np.arange(0, 2.95e-6, 0.5e-9)
+    ripple = 0.002 * np.sign(np.sin(2 * np.pi * 10e6 * time + 0.1))
+    write(path, zip(time, level + 0.005 * np.exp(-time / 0.2e-6) + ripple))
+
+
 @pytest.mark.parametrize("knee", [0.15, 0.3])
 def test_dropout_report(tmp_path, capsys, knee):
     vin, vout = sweep(knee)
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin - 1.3, vin, vin - 1.2))
     time, ramp_vin, ramp_vout = chopped_ramp(knee, 0)
     write(tmp_path / "chopped.txt", zip(time, ramp_vin, time, ramp_vout))
+    write_hold(tmp_path / "hold.txt", 1.2)
     measure.report_dropout(tmp_path)
     printed = printed_values(capsys)
     # VOUT is 1.2 V less 0.4 mV at 1.6 V, so it has fallen 12 mV where VIN = 1.2 - 0.0124 + knee
@@ -202,6 +210,7 @@ def test_dropout_takes_the_chopped_figure_when_larger(tmp_path, capsys):
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
     time, ramp_vin, ramp_vout = chopped_ramp(0.15, 0.05)
     write(tmp_path / "chopped.txt", zip(time, ramp_vin, time, ramp_vout))
+    write_hold(tmp_path / "hold.txt", 1.2)
     measure.report_dropout(tmp_path)
     printed = printed_values(capsys)
     # With the sag, VOUT has fallen 12 mV from its 1.2 V at 1.6 V where 0.051 (1.6 - VIN) = 0.012
@@ -215,6 +224,7 @@ def test_dropout_takes_the_static_figure_when_larger(tmp_path, capsys):
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
     time, ramp_vin, ramp_vout = chopped_ramp(0.2, 0)
     write(tmp_path / "chopped.txt", zip(time, ramp_vin, time, ramp_vout))
+    write_hold(tmp_path / "hold.txt", 1.2)
     measure.report_dropout(tmp_path)
     printed = printed_values(capsys)
     assert float(printed["dropout_chopped_mv"]) == pytest.approx(200, abs=2)
@@ -247,12 +257,13 @@ def test_dropout_from_uneven_steps_stopped_early(tmp_path, capsys):
     vin, vout = sweep(0.15)
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
     time, ramp_vin, ramp_vout = chopped_ramp(0.15, 0.05)
-    even = measure.ramp_dropout(*measure.period_means(time, [ramp_vin, ramp_vout], 100e-9), 1.6, 0.012)
+    even = measure.ramp_dropout(*measure.period_means(time, [ramp_vin, ramp_vout], 100e-9), 1.2, 0.012)
     # keep a random two thirds of the points, up to 42 us, as a transient stopped past the fall
     rng = np.random.default_rng(1)
     keep = np.sort(rng.choice(np.nonzero(time < 42e-6)[0], size=56000, replace=False))
     keep[0] = 0
     write(tmp_path / "chopped.txt", zip(time[keep], ramp_vin[keep], time[keep], ramp_vout[keep]))
+    write_hold(tmp_path / "hold.txt", 1.2)
     measure.report_dropout(tmp_path)
     printed = printed_values(capsys)
     assert float(printed["dropout_chopped_mv"]) == pytest.approx(even * 1e3, abs=0.5)
@@ -274,13 +285,58 @@ def test_dropout_refuses_a_rising_sweep_and_no_fall(tmp_path):
 def test_dropout_refuses_a_bad_chopped_ramp(tmp_path):
     vin, vout = sweep(0.2)
     write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
+    write_hold(tmp_path / "hold.txt", 1.2)
     with pytest.raises(measure.MeasureError):
         measure.report_dropout(tmp_path)
     time, ramp_vin, ramp_vout = chopped_ramp(0.2, 0)
-    for ramp in (ramp_vin[::-1], ramp_vin - 0.2, np.full_like(ramp_vin, 1.2 + 0.2)):
-        write(tmp_path / "chopped.txt", zip(time, ramp, time, ramp_vout))
+    for ramp, level in ((ramp_vin[::-1], ramp_vout), (np.full_like(ramp_vin, 1.4), ramp_vout),
+                        (ramp_vin, ramp_vout - 0.05), (ramp_vin, np.full_like(ramp_vout, 1.2))):
+        write(tmp_path / "chopped.txt", zip(time, ramp, time, level))
         with pytest.raises(measure.MeasureError):
             measure.report_dropout(tmp_path)
     (tmp_path / "chopped.txt").write_text("0 1.7 0 1.2\n1e-9 1.6 garbled 1.2\n")
     with pytest.raises(measure.MeasureError):
         measure.report_dropout(tmp_path)
+
+
+def test_dropout_refuses_a_missing_or_bad_hold(tmp_path):
+    vin, vout = sweep(0.2)
+    write(tmp_path / "dropout.txt", zip(vin, vout, vin, vin, vin, vin))
+    time, ramp_vin, ramp_vout = chopped_ramp(0.2, 0)
+    write(tmp_path / "chopped.txt", zip(time, ramp_vin, time, ramp_vout))
+    with pytest.raises(measure.MeasureError):
+        measure.report_dropout(tmp_path)
+    hold = np.arange(0, 0.5e-6, 0.5e-9)
+    write(tmp_path / "hold.txt", zip(hold, np.full_like(hold, 1.2)))
+    with pytest.raises(measure.MeasureError):
+        measure.report_dropout(tmp_path)
+    (tmp_path / "hold.txt").write_text("0 1.2\n1e-9 garbled\n")
+    with pytest.raises(measure.MeasureError):
+        measure.report_dropout(tmp_path)
+
+
+def test_hold_mean_of_the_last_periods():
+    time = np.arange(0, 2.95e-6, 0.5e-9)
+    ripple = 0.002 * np.sign(np.sin(2 * np.pi * 10e6 * time + 0.1))
+    settling = 1.19 + 0.01 * np.exp(-time / 0.2e-6) + ripple
+    assert measure.hold_mean(time, settling, 100e-9, 10) == pytest.approx(1.19, abs=1e-5)
+    assert measure.hold_mean(time, settling, 100e-9, 29) > 1.19 + 1e-4
+
+
+@pytest.mark.parametrize("reference, expected", [(1.2, 0.15), (1.19, 0.15), (1.195, 0.15)])
+def test_ramp_dropout_reads_against_the_reference(reference, expected):
+    # VOUT follows VIN - 0.15 V below the knee, so the fall is met where VIN = reference - 0.012 + 0.15
+    vin = np.linspace(1.55, 1.2, 351)
+    vout = np.minimum(1.21, vin - 0.15)
+    assert measure.ramp_dropout(vin, vout, reference, 0.012) == pytest.approx(expected, abs=1e-6)
+
+
+def test_ramp_dropout_sags_with_the_reference_in_either_order():
+    # VOUT sags 0.2 V per volt below 1.6 V, so a higher reference meets the fall at a higher VIN
+    vin = np.linspace(1.58, 1.0, 581)
+    vout = 1.2 - 0.2 * (1.6 - vin)
+    high = measure.ramp_dropout(vin, vout, 1.2, 0.012)
+    low = measure.ramp_dropout(vin, vout, 1.19, 0.012)
+    assert high == pytest.approx((1.6 - 0.012 / 0.2) - 1.188, abs=1e-6)
+    assert low == pytest.approx((1.6 - 0.022 / 0.2) - 1.178, abs=1e-6)
+    assert high > low + 0.03
