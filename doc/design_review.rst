@@ -159,8 +159,8 @@ The whole regulator, as first-cut transistors, was reviewed netlist by netlist w
    * - C4
      - The quiescent-current figure came from a state that never settled, with 154 of 228 uA charging the load.
      - major
-     - The ``iq`` transient runs 100 us and averages the last 10 us. The capacitor's current and the VOUT slope are printed, and row ``iq_settled`` holds the capacitor's current under 5 uA.
-     - ``iq`` at tt: 93.5 uA of VIN current including the 1 uA bias, with 1.4 uA still charging the load in the last 10 us. Holds.
+     - The ``iq`` transient starts from the VOUT at which the chopped loop takes no current from the load capacitor, found by four short trials, and averages 5 us. The capacitor's current and the VOUT slope are printed, and row ``iq_settled`` holds the capacitor's current under 5 uA.
+     - ``iq`` at tt: 93.5 uA of VIN current including the 1 uA bias, with 1.4 uA still charging the load, when the transient ran 100 us from the static point. From the settled start it prints 92.1 uA with 0.005 uA into the capacitor (design note "Cost of the regulator benches"). Holds.
    * - C5, P3
      - The test buffer drives 50 pF and 1 MOhm through the mux with 41.6 to 52.7 deg of margin, and no bench covered it.
      - major
@@ -179,7 +179,7 @@ The whole regulator, as first-cut transistors, was reviewed netlist by netlist w
    * - P1
      - Dropout was taken with the chopper static, while chopping lowers the amplifier's gain.
      - major
-     - ``dropout`` also ramps VIN from 1.7 V down at 8.75 mV/us with chopping, averages VOUT over whole clock periods, and the row takes the larger of the two figures. The chopped figure first came to 300 to 404 mV. The input pair was shortened to 0.35 um, the folding current raised to 16 uA and R_EA lengthened (design note "Chopped gain at 10 mA and near dropout").
+     - ``dropout`` also ramps VIN down at 8.75 mV/us with chopping, averages VOUT over whole clock periods, reads it against the chopped VOUT held at 1.6 V, and the row takes the larger of the two figures. The chopped figure first came to 300 to 404 mV. The input pair was shortened to 0.35 um, the folding current raised to 16 uA and R_EA lengthened (design note "Chopped gain at 10 mA and near dropout").
      - ``dropout`` at every corner and temperature: 233.7 mV at worst (ss_cold, -40 C, the chopped figure), against 99 to 137 mV from the static sweep. Holds.
 
 Review of the test mode
