@@ -57,7 +57,7 @@ The ripple's worst sample moved by 0.0016 mVpp, which is the spread of a 2 us pe
 
 ## Rejected
 
-A dropout ramp at twice the rate (17.5 mV/us, from 1.66 V) printed 228.13 mV at ss_cold and -40 C, 5.5 mV below the 8.75 mV/us ramp, so the rate of the ramp is part of the figure and stays. Raising `itl2` to 500 did not spare the DC sweep its gmin stepping at any point.
+A dropout ramp at twice the rate (17.5 mV/us, from 1.66 V) printed 228.13 mV at ss_cold and -40 C, 5.5 mV below the 8.75 mV/us ramp, so the rate of the ramp is part of the figure and stays. Raising `itl2` to 500 did not spare the DC sweep its gmin stepping at any point. A ripple window of 1.95 to 3.95 us read 0.03 to 0.1 mVpp more than the 2.95 to 4.95 us window on every sample at ss_cold (worst 0.6865 mVpp, sample 1), so the loop has not settled there, and the window stays at 2.95 us. The new `ripple` runs took 42 to 50 s of CPU each at ss_cold.
 
 ## Cost
 
