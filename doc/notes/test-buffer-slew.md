@@ -16,4 +16,25 @@ The test buffer sinks only its bias current into the tester's 50 pF, and at ss_c
 
 ## Pass gate at ss_cold
 
-Row `atest_read_buffered` is a stretch row at tt. A run of `atest_read` at every corner (`signoff sim signoff/lonchop.toml atest_read --corner tt,ss_cold,ff_hot`) read the pass gate at ss_cold 184 mV low 20 us after the frame (0.779 V on ATEST against 0.963 V), against 6.0 mV at tt and 6.7 mV at ff_hot. The cause has not been traced. The datasheet gives the figure, and the reading stays an estimate.
+A run of `atest_read` at every corner (`signoff sim signoff/lonchop.toml atest_read --corner tt,ss_cold,ff_hot`) read the pass gate at ss_cold 184 mV low 20 us after the frame (0.779 V on ATEST against 0.963 V), against 6.0 mV at tt and 6.7 mV at ff_hot.
+
+### Cause
+
+The `tbuf_settle` bench drives the command nets from sources, so it runs the same core and tester load without the gate-level controller in about 7 s. At ss_cold with the pass gate selected it printed TB_IN 0.96295 V and TB_OUT 0.96307 V against PG at 0.96301 V, so the buffer followed its input, while ATEST sat at 0.77889 V 20 us after the selection and 0.77251 V at 5 us. The error was therefore a static drop after the buffer, not slewing and not the buffer's input range.
+
+The drop was across the test buffer's output T-switch (XMNAT, XMPAT, XMNBT, XMPBT in `spice/lonchop_mux.sp`), which carries the 0.96 uA that the tester's 1 MOhm draws. At 1.6 V and -40 C at ss, the standard NMOS with its gate at VIN turns off near 0.78 V, about one body-biased threshold below VIN, and the standard PMOS with its gate at VSS is still in weak inversion at 0.96 V. Between about 0.8 and 1.0 V neither device conducts well, so the switch dropped 184 mV. At tt and ff_hot the pass gate sits near VIN (1.39 and 1.76 V), where the PMOS is fully on.
+
+### Fix
+
+XMPAT and XMPBT are now `pfet_01v8_lvt` at W/L 16/0.35 (two fingers), which conduct through the whole range. The NMOS stay standard, so the mission-mode leakage paths are unchanged. When the switch is off its PMOS gates sit at VIN, above both of their terminals, so the lvt devices add no leakage from ATEST.
+
+| Run | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| `tbuf_settle`, FB, error (mV) | -1.59 | -2.87 | -0.40 |
+| `tbuf_settle`, pass gate, error (mV) | -5.11 | -5.24 (-184.1 before) | -6.27 |
+| `tbuf_settle`, bias node, error (mV) | -1.03 | -2.03 | +0.33 |
+| `tbuf_ac`, least phase margin (deg) | 76.94 (76.95 before) | 84.80 (85.29 before) | 72.10 (72.19 before) |
+
+The `tbuf_settle` figures are ATEST minus the node 20 us after the selection (`signoff sim signoff/lonchop.toml tbuf_settle --corner tt,ss_cold,ff_hot --at select=1,2,3 --samples 0 --schematic`). The `tbuf_ac` rows come from `signoff sim signoff/lonchop.toml tbuf_ac --samples 0` before and after the change. `atest_leak` at ff_hot printed the same figures before and after (shift 0.0005858 mV, VOUT error 2.7011 mV, margin 54.574 mV).
+
+The 5 to 6 mV that remain at the pass gate are the design's divider of the 1.7 kOhm isolation resistor, the 0.4 kOhm series resistor and the switch against the tester's 1 MOhm, at 1 to 1.8 V. Row `atest_read_buffered` (2 mV, stretch) therefore stays missed at the pass gate at every corner, with the same figure at ss_cold as at the other two.
