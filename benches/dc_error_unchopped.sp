@@ -7,11 +7,12 @@ Lonchop DC output error with the chopper disabled through the test mode
 .param iload=1e-3 chop=1 chop_phase=0 test_command=1 frame_at=60n clk_delay=1.7u
 
 .save v(vout) v(xdut.chop_dis) v(xdut.xcore.p1) v(xdut.xcore.p2)
-* A 1 ns step limit ran in 2 min 50 s at tt, against 4 min 15 s with 2 ns and longer with 0.5 ns.
 * Gear integration, because with the trapezoidal rule some mismatch samples at ss_cold cut the
 * step to picoseconds while the circuit was static, and ran for more than 30 minutes.
-.option method=gear
-.tran 0.2n 1.85u 0 1n
+* Keep trtol at 10 and the step limit at 2 ns. With trtol 50, or trtol 20 and a 5 ns limit, the
+* controller missed the frame at ss_cold and the clock ran.
+.option method=gear klu trtol=10
+.tran 0.2n 1.85u 0 2n
 .meas tran vout_held avg v(vout) from=1.7u to=1.85u
 .meas tran chop_dis_v find v(xdut.chop_dis) at=1.7u
 .meas tran p1_swing pp v(xdut.xcore.p1) from=1.7u to=1.85u
