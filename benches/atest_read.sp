@@ -12,7 +12,7 @@ Lonchop ATEST readout into the tester load
 .save v(vout) v(atest) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en)
 * Gear integration. With the trapezoidal rule some gate-level runs took several times longer,
 * because the step was cut for convergence while the circuit was static.
-.option method=gear
+.option method=gear klu
 .tran 0.5n 21.7u 0 20n
 .meas tran vout_at find v(vout) at=21.65u
 .meas tran fb_at find v(xdut.xcore.fb) at=21.65u
