@@ -149,7 +149,7 @@ RTL and routed gate netlist in Icarus, and OpenSTA on the routed block, at one c
 - The pass device leaks about 180 uA at ff_hot with its gate at VIN. A bleeder inside `lonchop_pass` senses that leakage and sinks about 298 uA from VOUT at ff_hot, 2.4 uA at tt and under 1 nA at ss_cold (a scratch operating-point bench, `signoff sim` at each corner). Because of it, the quiescent current at ff_hot is 414 uA, against 93.5 uA at tt.
 - At no load the loop crosses unity near 10 kHz, so VOUT takes about 100 us to settle after chopping starts. It settles 6.8 mV high at tt with no load, and no minimum load is needed.
 - The static load regulation comes from the amplifier's finite gain: VOUT is 5 to 6 mV high at no load and 5 to 6 mV low at 10 mA, and chopping adds up to 3.7 mV at 10 mA.
-- A reading of FB, the pass gate or the bias node on ATEST goes through the test buffer and its 1.7 kOhm resistor. It can be 20 mV off at the pass gate at tt, and read the pass gate 184 mV low at ss_cold (`signoff sim` of atest_read). Use it as an estimate.
+- A reading of FB, the pass gate or the bias node on ATEST goes through the test buffer and its 1.7 kOhm resistor. It reads low by the drop of the tester's current across about 2.1 kOhm of series resistance and switch, 5 to 6 mV at the pass gate and up to 3 mV at FB and the bias node at every corner (`signoff sim` of tbuf_settle and atest_read). Use it as an estimate.
 - The test buffer sinks only its bias current, so a buffered reading falls at about 0.2 V/us into the tester's 50 pF and rises much faster. When you step from a higher node to a lower one, allow about 5 us per volt before you read. VOUT is read through its own switch and settles within about 1 us either way.
 - RST_N, TSCK and TSDI each sink up to about 13 uA while driven to VIN, through their pull-downs. Each command bit set in test mode draws up to about 4 uA more from VIN. In mission mode the pins and the command nets are low and draw nothing.
 

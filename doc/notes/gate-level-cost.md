@@ -16,7 +16,7 @@ The `startup` bench was first run on the whole IP with the pins open, to 60 us w
 
 ## Step limit
 
-A larger step limit does not shorten the gate-level runs. At tt, `dc_error_unchopped` (2 us, one frame) ran in 2 min 50 s with a 1 ns limit, 4 min 15 s with 2 ns, more than 5 min with 0.5 ns and more than 14 min with 20 ns, because longer steps across the controller's edges are rejected and retried. The bench uses 1 ns and ends 150 ns after the clock starts. At ss_cold a mismatch sample of the 2 us version took more than 16 minutes with the 1 ns limit, about six times as long as at tt.
+A larger step limit does not shorten the gate-level runs. At tt, `dc_error_unchopped` (2 us, one frame) ran in 2 min 50 s with a 1 ns limit, 4 min 15 s with 2 ns, more than 5 min with 0.5 ns and more than 14 min with 20 ns, because longer steps across the controller's edges are rejected and retried. The bench ends 150 ns after the clock starts. With Gear integration it now uses a 2 ns limit and trtol 10 (`bench-cost-gate-level.md`). At ss_cold a mismatch sample of the 2 us version took more than 16 minutes with the 1 ns limit, about six times as long as at tt.
 
 ## Slow mismatch samples
 
