@@ -37,4 +37,6 @@ XMPAT and XMPBT are now `pfet_01v8_lvt` at W/L 16/0.35 (two fingers), which cond
 
 The `tbuf_settle` figures are ATEST minus the node 20 us after the selection (`signoff sim signoff/lonchop.toml tbuf_settle --corner tt,ss_cold,ff_hot --at select=1,2,3 --samples 0 --schematic`). The `tbuf_ac` rows come from `signoff sim signoff/lonchop.toml tbuf_ac --samples 0` before and after the change. `atest_leak` at ff_hot printed the same figures before and after (shift 0.0005858 mV, VOUT error 2.7011 mV, margin 54.574 mV).
 
+The same switch made the slow PG reading of `mux_select` at ss_cold. With the lvt PMOS, `signoff sim signoff/lonchop.toml mux_select --corner ss_cold` read the pass gate 13.5 mV low 1.55 us after its frame (0.95103 V against 0.96449 V), and every selection was right.
+
 The 5 to 6 mV that remain at the pass gate are the design's divider of the 1.7 kOhm isolation resistor, the 0.4 kOhm series resistor and the switch against the tester's 1 MOhm, at 1 to 1.8 V. Row `atest_read_buffered` (2 mV, stretch) therefore stays missed at the pass gate at every corner, with the same figure at ss_cold as at the other two.
