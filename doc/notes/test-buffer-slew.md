@@ -35,7 +35,7 @@ XMPAT and XMPBT are now `pfet_01v8_lvt` at W/L 16/0.35 (two fingers), which cond
 | `tbuf_settle`, bias node, error (mV) | -1.03 | -2.03 | +0.33 |
 | `tbuf_ac`, least phase margin (deg) | 76.94 (76.95 before) | 84.80 (85.29 before) | 72.10 (72.19 before) |
 
-The `tbuf_settle` figures are ATEST minus the node 20 us after the selection (`signoff sim signoff/lonchop.toml tbuf_settle --corner tt,ss_cold,ff_hot --at select=1,2,3 --samples 0 --schematic`). The `tbuf_ac` rows come from `signoff sim signoff/lonchop.toml tbuf_ac --samples 0` before and after the change. `atest_leak` at ff_hot printed the same figures before and after (shift 0.0005858 mV, VOUT error 2.7011 mV, margin 54.574 mV).
+The `tbuf_settle` figures are ATEST minus the node 20 us after the selection (`signoff sim signoff/lonchop.toml tbuf_settle --corner tt,ss_cold,ff_hot --at select=1,2,3 --samples 0 --schematic`). The `tbuf_ac` rows come from `signoff sim signoff/lonchop.toml tbuf_ac --samples 0` before and after the change. `atest_leak` at ff_hot printed the same figures before and after (shift 0.0005858 mV, VOUT error 2.7011 mV, margin 54.574 mV). In mission mode the quiescent current at tt is 93.51 uA after the change (`signoff sim signoff/lonchop.toml iq --corner tt --samples 0`), against 93.5 uA in the datasheet.
 
 The same switch made the slow PG reading of `mux_select` at ss_cold. With the lvt PMOS, `signoff sim signoff/lonchop.toml mux_select --corner ss_cold` read the pass gate 13.5 mV low 1.55 us after its frame (0.95103 V against 0.96449 V), and every selection was right.
 
