@@ -276,9 +276,9 @@ set y [row ncasc nfet_01v8 4 0.5 [expr {$y + 1.0}] {
 } {X 1.25 NA 0.75 NB 0.25 EO -0.25 NBD -0.75 VSS -1.25} {INB t0} {x -0.895}]
 
 # Draw the tail mirror in 5 um fingers, so that 14 of them start and end on
-# VSS for the dummies and the diode's 4 sit at the centroid
+# VSS for the dummies and the diode's 2 sit at the centroid
 set y [row tail nfet_01v8 5 2 [expr {$y + 1.0}] {
-    {{VSS VSS TAIL VSS TAIL VSS ITAIL VSS TAIL VSS ITAIL VSS TAIL VSS TAIL VSS VSS}
+    {{VSS VSS TAIL VSS TAIL VSS TAIL VSS ITAIL VSS TAIL VSS TAIL VSS TAIL VSS VSS}
      {VSS ITAIL ITAIL ITAIL ITAIL ITAIL ITAIL ITAIL ITAIL ITAIL ITAIL ITAIL ITAIL ITAIL ITAIL VSS}}
 } {VSS -1.0 TAIL 0 ITAIL 1.0} {ITAIL t0}]
 
@@ -320,7 +320,7 @@ set y [row equalizer nfet_01v8_lvt 2 0.15 [expr {$y + 1.0}] {
 set bank 21.0
 set rtop [resistor rea 0.35 50 [expr {$bank + 2.1}] 1.0 3 EO VR]
 set rtop [expr {max($rtop, [resistor rnb 0.35 60 [expr {$bank + 6.4}] 1.0 2 INB NBD])}]
-set rtop [expr {max($rtop, [resistor rpb 0.35 20 [expr {$bank + 8.9}] 1.0 2 VBP1 IPB])}]
+set rtop [expr {max($rtop, [resistor rpb 0.35 30 [expr {$bank + 8.9}] 1.0 2 VBP1 IPB])}]
 
 set ntop [expr {max($y, $rtop) + 1.5}]
 ring VSS -20.5 $nbottom [expr {$bank + 11.0}] $ntop
@@ -329,11 +329,10 @@ ring VSS -20.5 $nbottom [expr {$bank + 11.0}] $ntop
 set pbottom [expr {$ntop + 3.0}]
 set y [expr {$pbottom + 2.0}]
 
-# Draw the cascodes in 12 um fingers with the drains in the middle, for little
-# capacitance on EO
+# Draw the cascodes in 12 um fingers, each diffusion ending on its source
 set y [row casc pfet_01v8 12 1.5 $y {
-    {{SA X SA} {IPB IPB}}
-    {{SB EO SB} {IPB IPB}}
+    {{SA X SA X SA X SA X SA} {IPB IPB IPB IPB IPB IPB IPB IPB}}
+    {{SB EO SB EO SB EO SB EO SB} {IPB IPB IPB IPB IPB IPB IPB IPB}}
 } {SA 1.5 X 0.5 SB -0.5 EO -1.5} {IPB t0}]
 
 # Draw the output chopper mirrored about the axis

@@ -50,13 +50,12 @@ XMS2 SUP NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=4
 XMS3 PCORE SUP NCORE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * constant-gm outputs
-* EA tail, four units sourced
+* EA tail, 1.35 units sourced into the amplifier's 6:1 mirror
+* 2.7 uA holds the loop's unity gain near 0.87 MHz at tt, 10 mA and 200 mOhm
 XMT1 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT3 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT4 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
 * folding bias, 2.67 units sunk
-* The folding sources carry 16 uA against the pair's 10 uA, so the cascodes run at 6 uA. At 2 uA their low
+* The folding sources carry 16 uA against the pair's 8.5 uA, so the cascodes run at 7.5 uA. At 2 uA their low
 * gm let the cascode sources part by 15 mV at 10 mA, and each chopper swap recharged the folding nodes.
 XMF1 EA_PB NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMF2 EA_PB NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58

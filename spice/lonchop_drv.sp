@@ -79,6 +79,11 @@ XRFB4 fb4 inn VSS sky130_fd_pr__res_high_po w=0.35 l=60
 * driver's phase margin at ff_hot, 10 mA, from 59 to 73 deg and costs the regulator's loop 3 deg.
 XCFF PGF inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
+* EO load
+* 0.13 pF puts the EO pole near 3 MHz. It trims the loop's unity gain at 200 mOhm by about 4 % and
+* halves the 10 MHz chopping ripple on EO, at a cost of 10 deg of phase margin at 20 mOhm.
+XCEO EO VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
 * replica of the pass device
 * two fingers of the pass device's 1 um at its 1 mA density, 3.125 uA with the V_R network's share
 XMREP IREP IREP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16

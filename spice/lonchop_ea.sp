@@ -2,9 +2,10 @@
 .subckt lonchop_ea VIN VSS REF FB EO P1 P1B P2 P2B ITAIL IPB INB VR
 
 * tail mirror from the constant-gm current
-* 5:2, a 20 uA tail at tt; the gm sets the EO pole against R_EA
+* 6:1, a 17 uA tail at tt from 2.8 uA; the gm sets the loop's unity gain against R_EA
+* A single diode unit saves 5 uA of quiescent current over the former 5:2 mirror.
 XMTD0 ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
-XMTD1 ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
+XMT5 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
 XMT0 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
 XMT1 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
 XMT2 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
@@ -57,9 +58,10 @@ XMS8 SB P1 DB VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 
 * PMOS cascodes
 * XMCA drives X near 0.66 V and XMCB drives EO near VIN - 0.4 V.
 * L 1.5 cuts the drain-induced shift between their sources from 4.7 to 2.9 mV at tt.
-* W/L stays 16.
-XMCA X IPB SA VIN sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.960 as=6.960 pd=48.580 ps=48.580
-XMCB EO IPB SB VIN sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.960 as=6.960 pd=48.580 ps=48.580
+* W 96 brings them near weak inversion. The signal current then parts their sources less, so each
+* chopper swap recharges the folding nodes by less, and the lower V_SG adds V_DS to the folding sources.
+XMCA X IPB SA VIN sky130_fd_pr__pfet_01v8 w=96 l=1.5 ad=27.840 as=27.840 pd=192.580 ps=192.580
+XMCB EO IPB SB VIN sky130_fd_pr__pfet_01v8 w=96 l=1.5 ad=27.840 as=27.840 pd=192.580 ps=192.580
 
 * NMOS low-voltage cascode mirror
 * small bottom devices keep the mirror pole far above the EO pole
@@ -73,8 +75,9 @@ XMNB NB X VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.160 as=1.160 pd=8.580 ps=
 XMPB0 VBP1 VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
 XMPB1 VBP1 VBP1 VIN VIN sky130_fd_pr__pfet_01v8 w=32 l=2.5 nf=2 ad=4.640 as=9.280 pd=32.580 ps=65.160
 * IPB times this resistor, PTAT like the weak-inversion V_DSsat, sets the folding sources' V_DS
-* 40 um leaves 55 mV of V_DS margin on the folding sources and 185 mV on XMCB at tt
-XRPB VBP1 IPB VSS sky130_fd_pr__res_high_po w=0.35 l=40
+* 60 um keeps the folding sources out of their linear edge at ss_cold, where their conductance took
+* a tenth of the signal current, and leaves XMCB saturated at ff_hot with no load
+XRPB VBP1 IPB VSS sky130_fd_pr__res_high_po w=0.35 l=60
 
 * NMOS cascode bias
 * INB times this resistor sets the mirror's V_DS
