@@ -103,9 +103,9 @@ The estimated wire loads are removed from the schematic, because the extracted n
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic's full rules | no violation |
-| LVS | 47 devices and 13 ports match |
-| Extraction | 709.8 fF of wiring |
-| Area | 7418 um^2 |
+| LVS | 45 devices and 13 ports match |
+| Extraction | 770.5 fF of wiring |
+| Area | 7492 um^2 |
 
 You can run the checks with `make layout` and then `signoff run signoff/lonchop_ea.toml --only drc,lvs,pex`, and write the extracted netlist to `build/extracted/lonchop_ea.spice` with `signoff extract signoff/lonchop_ea.toml lonchop_ea`. `signoff/lonchop_ea.toml` holds the amplifier's gain bench (`ea_gain`) on the extracted netlist, and `signoff/lonchop.toml` simulates the extracted amplifier in every regulator bench.
 

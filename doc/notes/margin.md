@@ -62,4 +62,6 @@ The unity gain and the quiescent current reach their targets. Dropout misses its
 
 The other figures of the same run: the chopping ripple without mismatch is at most 0.12 mVpp, the static error at most 5.43 mV (headroom, ss_cold, 10 mA), the least output-branch saturation margin 19.5 mV (headroom, ff_hot, 10 mA), EO at least 0.715 V above VSS and 0.50 V below VIN, and `iq` at ss_cold and ff_hot prints 67.3 and 406 uA (row `iq_corners`, stretch). At ff_hot the pass device's leakage bleeder still sets the quiescent current, as before.
 
+`signoff sim signoff/lonchop.toml dc_error --corner ss_cold` prints an untrimmed error of 3.87 mV at worst over its 30 samples (2.84 mV before) and a chopped spread of 1.63 mV sigma (1.23 mV before), because the smaller tail lowers gm_in against the mismatch of the cascodes and the mirror. `signoff sim signoff/lonchop.toml model --corner tt` prints a model agreement of 0.0012 mV (row `model_agreement`, at most 1 mV). The chopping residual at 1 mA is at most 0.18 mV (ss_cold, 0.20 mV before).
+
 A later attempt could trade part of the unity-gain margin for phase margin, with a smaller EO capacitor, or seek the chopped gain on the input side.
