@@ -55,7 +55,7 @@ XMS3 PCORE SUP NCORE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 XMT1 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
 * folding bias, 2.67 units sunk
-* The folding sources carry 16 uA against the pair's 8.5 uA, so the cascodes run at 7.5 uA. At 2 uA their low
+* The folding sources carry 16 uA against the pair's 8.25 uA, so the cascodes run near 7.75 uA. At 2 uA their low
 * gm let the cascode sources part by 15 mV at 10 mA, and each chopper swap recharged the folding nodes.
 XMF1 EA_PB NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMF2 EA_PB NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -2,7 +2,7 @@
 .subckt lonchop_ea VIN VSS REF FB EO P1 P1B P2 P2B ITAIL IPB INB VR
 
 * tail mirror from the constant-gm current
-* 6:1, a 17 uA tail at tt from 2.8 uA; the gm sets the loop's unity gain against R_EA
+* 6:1, about 16.5 uA of tail at tt from 2.7 uA; the gm sets the loop's unity gain against R_EA
 * A single diode unit saves 5 uA of quiescent current over the former 5:2 mirror.
 XMTD0 ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580
 XMT5 TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.900 as=2.900 pd=20.580 ps=20.580

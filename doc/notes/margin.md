@@ -41,7 +41,7 @@ The kept design is attempt 8 with a 0.13 pF EO capacitor in place of 0.1 pF and 
 | `lonchop_ea` | cascodes 24/1.5 to 96/1.5 (eight 12 um fingers a side) | less source difference for the signal current, lower V_SG |
 | `lonchop_ea` | XRPB 40 to 60 um | folding sources out of their linear edge at ss_cold |
 | `lonchop_ea` | tail mirror 5:2 to 6:1, one diode unit | 5 uA less reference current |
-| `lonchop_bias` | EA_TAIL four units to 1.35 (2.7 uA), a 17 uA tail | the unity gain |
+| `lonchop_bias` | EA_TAIL four units to 1.35 (2.7 uA), about 16.5 uA of tail | the unity gain |
 | `lonchop_drv` | 0.13 pF MIM from EO to VSS | the unity gain at 200 mOhm, EO ripple |
 
 The layout follows the schematic: the cascode row has eight fingers a side, the tail row's diode is the two middle fingers, and the folding bias resistor is two 30 um segments. `signoff run signoff/lonchop_ea.toml` ends SIGNOFF PASS (DRC, LVS, extraction, `ea_gain` at least 35.89 dB over the three corners and both phases, 7492 um^2). Both planted faults of the amplifier still apply.
