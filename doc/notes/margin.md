@@ -64,4 +64,6 @@ The other figures of the same run: the chopping ripple without mismatch is at mo
 
 `signoff sim signoff/lonchop.toml dc_error --corner ss_cold` prints an untrimmed error of 3.87 mV at worst over its 30 samples (2.84 mV before) and a chopped spread of 1.63 mV sigma (1.23 mV before), because the smaller tail lowers gm_in against the mismatch of the cascodes and the mirror. `signoff sim signoff/lonchop.toml model --corner tt` prints a model agreement of 0.0012 mV (row `model_agreement`, at most 1 mV). The chopping residual at 1 mA is at most 0.18 mV (ss_cold, 0.20 mV before).
 
+`signoff sim signoff/lonchop.toml ripple --corner tt --samples 10` prints a ripple of 0.49 mVpp at worst over the 10 samples (0.75 mVpp before), and `signoff sim signoff/lonchop.toml startup --corner ss_cold` a settling time of 21.3 us with 3.2 mV of overshoot (21.2 us before). The ripple samples at ss_cold and ff_hot, startup at tt and ff_hot, `atest_leak`, `load_step`, the model at ss_cold and ff_hot, and the gate-level benches were not rerun for this change.
+
 A later attempt could trade part of the unity-gain margin for phase margin, with a smaller EO capacitor, or seek the chopped gain on the input side.
