@@ -75,6 +75,17 @@ OpenROAD's `write_cdl` (`flow/write_cdl.tcl`) writes the routed database `6_fina
 
 The netlist holds the 68 cells of `6_final.v` and the 30 tap cells, whose kit subcircuits are empty. `make tctl` printed the same figures from it as from the earlier netlist, which was converted from `6_final.v`, to within 2e-5 of each figure (the instances come in another order).
 
+The gate-level benches printed the same figures from both netlists, run with `signoff sim signoff/lonchop.toml BENCH --corner tt` on the circuits and benches of commit 2761e2c, once with each netlist (`dc_error_unchopped` with `--samples 3`, the others with `--samples 0`):
+
+| Bench | Figure | Earlier netlist | write_cdl netlist |
+|---|---|---|---|
+| `dc_error_unchopped`, samples 1 to 3 | offset_mv | 1.27356, 4.27150, 0.676161 | 1.27356, 4.27150, 0.676161 |
+| `startup_pins` | command_max_v | 0.00161092 V | 0.00161092 V |
+| `mux_select` | wrong_selects, off_level_v | 0, 5.58048e-07 V | 0, 5.58048e-07 V |
+| `atest_read`, select 0 to 3 | error_mv | 0.85768, 1.6105, 6.0225, 1.0327 | 0.85768, 1.6105, 6.0225, 1.0327 |
+
+The clock-phase swing of `dc_error_unchopped` (4.7e-8 to 8.6e-8 V) differs between the two in the second digit, which is numerical noise far under its 0.16 V limit.
+
 Tie cells (conb_1) would be kept. Their resistors are `sky130_fd_pr__res_generic_po`, which the kit's combined models (`libs.tech/combined/sky130.lib.spice`) don't define, so such a netlist would not load and every gate-level bench would fail. The routed netlist has no tie cells at present.
 
 The cell SPICE is not copied. A deck that includes `build/flow/lonchop_tctl.sp` must also include the kit's `sky130_fd_sc_hd.spice`.
