@@ -6,26 +6,27 @@ Lonchop test mux selection through the controller
 * CLK is held low, so the loop rests in one chopper phase and the gate-level run stays short
 .param chop=0 chop_phase=0
 
-* tester: reset released, then BT, FB, PG and VOUT selected in turn, then a frame with a wrong key.
-* The buffered readings rise from one frame to the next (BT, FB, then PG, which is above FB at
-* every corner), because the test buffer sinks only its bias current and ATEST falls at about
+* tester: reset released, then two selections in turn and a frame with a wrong key. Part 0 selects
+* BT and FB, part 1 the pass gate and VOUT, so that no run is longer than three frames.
+* The buffered readings rise from one frame to the next (BT, then FB, and the pass gate from the
+* mux's off state), because the test buffer sinks only its bias current and ATEST falls at about
 * 0.2 V/us into the tester's 50 pF. VOUT is read last, through its own switch, from either side.
+.param part=0
 VRST rsts 0 PWL(0 0 50n 0 52n {vdd})
 RRST rsts rst_n 1k
-XF0 sck0 sdi0 0 0 tester_frame command=14 start=100n level={vdd}
-XF1 sck1 sdi1 sck0 sdi0 tester_frame command=10 start=3.3u level={vdd}
-XF2 sck2 sdi2 sck1 sdi1 tester_frame command=12 start=6.5u level={vdd}
-XF3 sck3 sdi3 sck2 sdi2 tester_frame command=8 start=9.7u level={vdd}
-XF4 sck4 sdi4 sck3 sdi3 tester_frame command=8 key=164 start=12.9u level={vdd}
-RSCK sck4 tsck 1k
-RSDI sdi4 tsdi 1k
+XF0 sck0 sdi0 0 0 tester_frame command={part == 0 ? 14 : 12} start=100n level={vdd}
+XF1 sck1 sdi1 sck0 sdi0 tester_frame command={part == 0 ? 10 : 8} start=3.3u level={vdd}
+XF2 sck2 sdi2 sck1 sdi1 tester_frame command=8 key=164 start=6.5u level={vdd}
+RSCK sck2 tsck 1k
+RSDI sdi2 tsdi 1k
+VPART part_level 0 {part}
 
-.save v(atest) v(vout) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en) v(xdut.sel1) v(xdut.sel0) v(xdut.xcore.tb_en) v(vin)
+.save v(part_level) v(atest) v(vout) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en) v(xdut.sel1) v(xdut.sel0) v(xdut.xcore.tb_en) v(vin)
 * Gear integration. With the trapezoidal rule some gate-level runs took several times longer,
 * because the step was cut for convergence while the circuit was static.
 .option method=gear
 .control
-tran 0.5n 16u 0 20n
+tran 0.5n 9.6u 0 20n
 
 * Check each frame 1.55 us after it loads. The command nets must carry the frame's bits, and ATEST
 * must be within 50 mV of the selected node or have moved at least 50 mV towards it since the load,
@@ -40,7 +41,12 @@ let sel1_bits[3] = 1
 let sel0_bits[1] = 1
 let sel0_bits[3] = 1
 meas tran vin_level find v(vin) at=1u
-foreach select 3 1 2 0
+meas tran part_v find v(part_level) at=1u
+set selects = ( 3 1 )
+if part_v > 0.5
+  set selects = ( 2 0 )
+end
+foreach select $selects
   let load_time = 3.2u*frame + 1.7u
   let sample_time = 3.2u*frame + 3.2u
   let frame = frame + 1
@@ -79,8 +85,8 @@ foreach select 3 1 2 0
 end
 
 * the wrong key must leave the mux off
-meas tran mux_en_after find v(xdut.mux_en) at=15.9u
-meas tran tb_en_after find v(xdut.xcore.tb_en) at=15.9u
+meas tran mux_en_after find v(xdut.mux_en) at=9.5u
+meas tran tb_en_after find v(xdut.xcore.tb_en) at=9.5u
 let off_level = max(mux_en_after, tb_en_after)
 echo "wrong_selects = $&wrong"
 echo "select_error_mv = $&worst_mv"
