@@ -31,12 +31,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - At ff_hot the pass gate must reach VIN - 0.25 V at 0.1 mA, above the amplifier's planned top of VIN - 0.35 V.
      - major
      - EO and the buffer output reach VIN - 0.2 V at ff_hot, with the output branch's PMOS in weak inversion.
-     - ``loop_ac`` at ff_hot, 0.1 mA: VIN - V(EO) = 69 mV, the output branch's folding source and cascode are 48 and 190 mV out of saturation, and A is 2.6. At 1 mA, ``regulation`` at ff_hot prints VIN - V(EO) = 224 mV with chopping. The plan's headroom does not hold at ff_hot, which leaves the ``regulation`` row open there.
+     - First cut: ``loop_ac`` at ff_hot, 0.1 mA, printed VIN - V(EO) = 69 mV with the output branch 48 and 190 mV out of saturation, so the plan's headroom did not hold. Now covered by C1: the pass-gate driver keeps EO within VIN/4 to 3 VIN/4, and rows ``eo_floor``, ``eo_ceiling``, ``load_saturation`` and ``regulation`` hold at every corner and load. In the clean-clone run of commit ea21f51, EO stays at least 0.715 V above VSS and 0.501 V below VIN, the branch at least 19.5 mV into saturation, and regulation within 1.11 mV (ff_hot). Holds.
    * - L1
      - At ff_hot the pass device passes 51 uA at V_SG = 0.25 V while only 10 uA is drawn at no load, so VOUT rises.
      - blocking
      - The pass-gate top is budgeted from the minimum load at ff_hot, and the no-load case is run.
-     - ``loop_ac`` at ff_hot, at 0.1 mA and with the divider as the only load: the pass device leaks about 180 uA at ff_hot with its gate at VIN, more than the plan's 51 uA, so a leakage bleeder was added to ``lonchop_pass``. With it, ``loop_ac`` at ff_hot holds VOUT at 1.246 V at 0.1 mA, and with the divider as the only load (``signoff sim`` of ``loop_ac`` at ff_hot, iload = 0) VOUT rises to 1.270 V in a static phase. The rise stands in ``signoff/pending`` and the datasheet.
+     - The pass device leaks about 180 uA at ff_hot with its gate at VIN, more than the plan's 51 uA, so a leakage bleeder was added to ``lonchop_pass``. The first cut still rose to 1.270 V at no load at ff_hot. Now covered by C1 and by rows ``load_band`` and ``iq_band``, which include no load: in the clean-clone run of commit ea21f51 VOUT stays within 5.43 mV of 1.2 V at every load and corner in the static phases, and within 6.88 mV at the end of the chopped no-load ``iq`` window at tt. Holds.
    * - L2
      - Reading FB or PG straight into 1 MOhm and 50 pF adds a pole near 100 kHz and shifts VOUT by 36 mV.
      - major
@@ -226,3 +226,88 @@ The test mode was reviewed once the controller was routed and its netlist was si
      - major
      - The bench integrates with Gear's method (design note "Cost of the gate-level controller in ngspice").
      - ``dc_error_unchopped`` at ss_cold with 30 samples: every sample in 1.5 to 3 minutes, the whole run in 10.5 minutes on 7 cores, and the same offsets as with the trapezoidal rule to six digits in the samples that finished with both.
+
+Review of the built specification
+---------------------------------
+
+The design was reviewed again once every row of the specification but the reference filter was met, from a clean-clone CI run, the netlists and held-out decks at tt, ss_cold and ff_hot. The covering runs below are the clean-clone ``.ci/run`` of commit ea21f51 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - D1
+     - The spec group of ``lonchop`` took about 417 CPU minutes and the whole CI run 53.5 minutes on 8 cores. The longest run (``iq``) took 18.7 minutes, and on a 2-core machine CI would take about 3.5 hours.
+     - major
+     - Cheaper benches with the same corners, samples, loads and figures: settled starting states (``iq``), transients cut to where the loop has settled (``regulation``, ``ripple``, ``chop_residual``, ``startup``), a dropout ramp read against a short chopped hold and stopped past its figure, and KLU and a looser step control in the gate-level benches (design notes "Cost of the regulator benches" and "Cost of the gate-level benches"). ``make ci_profile`` prints the CPU time of each bench.
+     - The clean-clone run of commit ea21f51: 40.4 minutes of wall time and 245 CPU minutes on 8 cores, against 53.5 minutes and about 417 CPU minutes for the spec group before, and no simulation over 8.4 minutes, against 18.7 (``doc/ci_profile.md``). Every row kept its corners, samples and loads, and every figure that was rerun printed the same before and after to its resolution but the quiescent current, which lost the 1.44 uA that the old window still charged into the load. The aim of 30 minutes and 200 CPU minutes is not reached. The gate-level benches take 121 of the 245 minutes, and the row stays open in ``signoff/pending``.
+   * - D2
+     - A 447-line Verilog reader converted the routed controller to SPICE, while OpenROAD's ``write_cdl`` writes the routed block with its power pins.
+     - minor
+     - ``flow/write_cdl.tcl`` and the short ``flow/cdl_spice.py`` (supply names, bus bits, port order) replace the reader.
+     - ``make tctl`` and ``dc_error_unchopped``, ``startup_pins``, ``mux_select`` and ``atest_read`` at tt printed the same figures from both netlists (design note "Test controller"). Holds.
+   * - D3
+     - Unity gain, quiescent current, dropout and the chopped 10 mA error held by only 4 to 8 %.
+     - major
+     - Wider cascodes (96/1.5), a longer folding bias resistor, a smaller tail from a 6:1 mirror, and 0.13 pF at EO, aiming at 10 % on each (design note "Margin on the binding rows", nine attempts).
+     - Worst over the corners and loads: unity gain 0.859 MHz (14 % under 1 MHz, tt, 10 mA, 200 mOhm), quiescent current 86.7 uA (13 % under 100 uA, tt), dropout 225.9 mV (9.7 % under 250 mV, ss_cold, -40 C) and the chopped 10 mA error 8.41 mV (ss_cold) against the aim of 8 mV. Phase margin fell from 68.3 to 53.6 deg (ss_cold, 10 mA, 20 mOhm) and the ripple bench's least saturation margin to 3.5 mV (ff_hot, sample 6). Met for unity gain and quiescent current; dropout and the 10 mA error stay just short of the aim after nine recorded attempts, and the datasheet gives their best figures.
+   * - D4
+     - Rows O4 and L1 of this table still described the first cut.
+     - minor
+     - Every row names what covers it now.
+     - This table.
+   * - D5
+     - The buffered ATEST reading of the pass gate was 184 mV low at ss_cold.
+     - minor
+     - The cause was the test buffer's output T-switch, whose standard PMOS and NMOS both conduct poorly between about 0.8 and 1.0 V at 1.6 V and -40 C. Its PMOS are now ``pfet_01v8_lvt`` (design note "Test buffer slewing on ATEST").
+     - ``tbuf_settle`` and ``atest_read`` (``signoff sim`` at tt, ss_cold and ff_hot): the pass-gate reading at ss_cold is 5.2 mV low, against 184.1 mV before, and every buffered reading is within 6.3 mV at every corner. The 5 to 6 mV left at the pass gate is the drop of the tester's current across about 2.1 kOhm of series resistance and switch, so the stretch row ``atest_read_buffered`` (2 mV) stays missed. ``tbuf_ac`` and ``atest_leak`` are unchanged. Holds.
+   * - D6
+     - Chopping cost a third of the amplifier's gain at 10 mA, because the two folding nodes sat 10 mV apart and each swap recharged them.
+     - major
+     - The cascodes went from 24/1.5 to 96/1.5, which cut the difference of their sources at 10 mA from 5.6 to 4.3 mV. An ideal gain boost showed that the swap charge is only about half of the loss, and the other half is on the input side, and a real booster has no headroom at ss_cold (design note "Chopped gain at 10 mA and near dropout").
+     - A design deck of the core at ss_cold, 10 mA and 200 mOhm on the schematic: DA - DB from -6.87 to -5.84 mV, the chopped gain from 22.7 to 25.0 against a static 29.4 and 30.7, and the chopped error from 8.89 to 8.01 mV. In the clean-clone run of commit ea21f51, ``ripple`` prints a chopped 10 mA error of 8.41 mV at ss_cold, against 9.23 mV before, and ``dropout`` 225.9 mV against 233.7 mV. The chopped gain is still about a fifth below the static one, and the finding stays partly open.
+
+Review of the reference filter and drawn-core plan
+--------------------------------------------------
+
+These findings were made on the plan of the reference filter and of the drawn core, which are not built yet. Each stays open until its covering run is made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R1
+     - The gate-end chopper ties REF to FB through about 275 kOhm at ss_cold and carries the amplifier's DC input across it, so a hold capacitor that fed the chopper directly would multiply the load-regulation error by R_avg / R_tr (15 nA at 10 mA, VOUT about 57 mV low, dropout 324 mV at ss_cold).
+     - blocking
+     - The hold capacitor drives the chopper through a unity-gain buffer whose input is never switched.
+     - Open: the hold-capacitor current with chopping at 0.1, 1 and 10 mA and at the dropout point, every corner and the ss_cold samples, and a long transient outside CI.
+   * - R2
+     - The start-up track cannot charge the hold capacitor through a PMOS switch and R_F at ss_cold, so VOUT would stay 240 mV low for hundreds of us.
+     - major
+     - A transmission gate whose NMOS carries the sample, in an isolated p-well, and a bypass across R_F in track.
+     - Open: ``startup`` at every corner with the filter in, printing V(C_S) - V(VREF) when the track ends.
+   * - R3
+     - The operating point cannot find the sampling switch closed, so the hold capacitor floats near VIN/2 in every static bench.
+     - major
+     - The block is in track at DC, at power-up and with a stopped clock, set by a clock-present detector.
+     - Open: the core's operating point at every corner and the 30 ss_cold samples, and a run with CLK stopped for 30 us.
+   * - R4
+     - A buffer holding the far side of the switch would drive the reference through R_F, so the pin would follow its offset.
+     - major
+     - A T-switch whose middle node the buffer holds, and R_F of at least 100 kOhm.
+     - Open: the filter's own bench with 100 pF behind 10 kOhm at VREF.
+   * - R5
+     - Extracting the pass device would put 640 BSIM4 instances into every regulator bench, 5.3 times slower than one device of m = 640.
+     - major
+     - The regulator benches simulate a merged extraction of ``lonchop_pass`` with one kit device a slice, and the full extraction stays in its own configuration.
+     - Open: ``startup`` and ``ripple`` timed with the merged netlist, and ``dropout`` and ``loop_ac`` compared once between the merged and the full netlist.

@@ -48,32 +48,34 @@ The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.
 
 ## Results
 
-The transistor figures below are from the whole `signoff run` of commit ae7b35a, with the error amplifier simulated from its extracted layout and every other block from its schematic, and are the worst over the tt, ss_cold and ff_hot corners that the row runs at. The regulator core has not changed since, and a clean-clone run of commit c2cd3f1, stopped before it finished, printed the same figures for the rows it reached. The model and controller figures are from `signoff sim` runs of their benches, named in the datasheet, which gives the conditions.
+Every figure below is from the clean-clone CI run of commit ea21f51 (`.ci/run`, which runs `signoff run` on both configurations), and is the worst over the tt, ss_cold and ff_hot corners that the row runs at. The error amplifier is simulated from its extracted layout and every other block from its schematic. The noise and model rows come from the model, and the controller rows from its logic simulation and timing. The datasheet gives the conditions and the margin of each row.
 
 | Row | Condition | Figure | Limit | Status |
 |---|---|---|---|---|
-| Mean VOUT error | 1 mA, chopping, every corner | 0.91 mV (ff_hot) | 10 mV | met |
-| Untrimmed error | 1 mA, ss_cold, worst of 30 samples | 2.84 mV | 10 mV | met |
-| Dropout | 10 mA, every corner and temperature, larger of static and chopped | 233.7 mV (ss_cold, -40 C, chopped) | 250 mV | met |
-| Phase margin | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 68.3 deg (ss_cold) | 50 deg | met |
-| Unity-gain frequency | the same | 0.959 MHz (tt) | 1 MHz | met |
-| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 0.75 mVpp | 3 mVpp | met |
+| Mean VOUT error | 1 mA, chopping, every corner | 1.11 mV (ff_hot) | 10 mV | met |
+| Untrimmed error | 1 mA, ss_cold, worst of 30 samples | 3.87 mV | 10 mV | met |
+| Dropout | 10 mA, every corner and temperature, larger of static and chopped | 225.9 mV (ss_cold, -40 C, chopped) | 250 mV | met |
+| Phase margin | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 53.6 deg (ss_cold, 10 mA, 20 mOhm) | 50 deg | met |
+| Unity-gain frequency | the same | 0.859 MHz (tt) | 1 MHz | met |
+| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 0.49 mVpp (tt) | 3 mVpp | met |
+| Chopped VOUT error at 10 mA (project row) | 200 mOhm, no mismatch | 8.41 mV (ss_cold) | 10 mV | met |
 | ATEST leakage | ff_hot, mux off, ATEST at either rail | 5.9e-4 mV | 1 mV | met |
-| Quiescent current | tt, no load, chopping, VIN current | 93.5 uA | 100 uA | met |
-| Start-up settling | 10 us VIN ramp | 21.2 us (ss_cold) | 100 us | met |
+| Quiescent current | tt, no load, chopping, VIN current | 86.7 uA | 100 uA | met |
+| Start-up settling | 10 us VIN ramp | 21.3 us (ss_cold) | 100 us | met |
 | Driver swing, low and high | pass gate as load | 0.014 V and 0.012 V | 0.25 V | met |
 | Driver phase margin | 0.1 and 10 mA | 72.9 deg | 50 deg | met |
-| Amplifier gain, extracted | static phases, alone | 35.65 dB (ss_cold), `lonchop_ea.toml` | 34 dB | met |
-| Spread, chopped and held | ss_cold, sigma of 30, held through the test mode (held: `signoff sim` of dc_error_unchopped) | 1.23 and 2.71 mV | ratio above 1 | met |
-| Undershoot (stretch) | 0.1 to 10 mA, 1 us edge | 12.4 mV | 50 mV | met |
-| ATEST reading of VOUT (stretch) | 20 us, 1 MOhm and 50 pF | 1.18 mV | 2 mV | met |
-| Noise (model, estimate) | 10 mA, 10 Hz to 100 kHz, chopper static, pair flicker removed | 38.2 uVrms (tt) | 60 uVrms | met |
-| Model agreement | 1 mA, model against transistors | 0.0013 mV (ff_hot) | 1 mV | met |
+| Amplifier gain, extracted | static phases, alone, `lonchop_ea.toml` | 35.89 dB (ss_cold) | 34 dB | met |
+| Spread, chopped and held | ss_cold, sigma of 30, held through the test mode | 1.63 and 2.88 mV | ratio above 1 | met (1.77) |
+| Undershoot (stretch) | 0.1 to 10 mA, 1 us edge | 11.4 mV (ss_cold) | 50 mV | met |
+| ATEST reading of VOUT (stretch) | 20 us, 1 MOhm and 50 pF | 1.19 mV (ss_cold) | 2 mV | met |
+| Buffered ATEST reading (stretch) | FB, pass gate, bias node, tt | 5.11 mV (pass gate) | 2 mV | missed |
+| Noise (model, estimate) | 10 mA, 10 Hz to 100 kHz, chopper static, pair flicker removed | 41.3 uVrms (tt) | 60 uVrms | met |
+| Model agreement | 1 mA, model against transistors | 0.0050 mV (ff_hot) | 1 mV | met |
 | Controller bench | RTL and routed netlist, 4786 checks | 0 failures | 0 | met |
 | Controller reset | RTL and routed netlist in Icarus | 0 unknown outputs | 0 | met |
 | Controller flow | routed, slow and fast corners, 5% derate | 0 violations, least slack 0.197 ns (hold, fast) | 0, 0 ns | met |
-| Chopper held through the test mode | gate-level frame, clock running after it | 9.1e-8 V of phase swing (ff_hot) | 0.16 V | met |
-| Mux selection through the test mode | gate-level frames for BT, FB, PG and VOUT, then a wrong key | no wrong selection, mux off after the wrong key | 0 | met |
+| Chopper held through the test mode | gate-level frame, clock running after it | 4.5e-8 V of phase swing (ss_cold) | 0.16 V | met |
+| Mux selection through the test mode | gate-level frames for BT and FB, and for PG and VOUT, each followed by a wrong key | no wrong selection, mux off to 0.16 mV after the wrong key | 0 | met |
 | Command nets at power-up | 10 us VIN ramp, RST_N, TSCK and TSDI open | 1.8 mV (ff_hot) | 0.16 V | met |
 
 ## Commands
@@ -89,8 +91,9 @@ The transistor figures below are from the whole `signoff run` of commit ae7b35a,
 | `make tctl` | Shifts one frame into the routed controller alone in ngspice |
 | `make crossings` | Runs each block's shortest bench at the corner crossings, outside CI |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make ci_profile` | Prints the CPU time of each bench, check and fault from `build/signoff` after a run |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The benches with the controller at gate level are the longest. The unchopped run takes 2 to 3 minutes for each of its 30 mismatch samples at ss_cold, and the readout, mux and power-up runs several minutes each.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit ea21f51 took 40.4 minutes of wall time and 245 CPU minutes on 8 cores, and its longest simulation 8.4 minutes. That is more than the 30 minutes and 200 CPU minutes that CI aims at. The profile is in `doc/ci_profile.md`. The benches with the controller at gate level are the costliest, because every TSCK edge of a frame is solved with the whole IP.
 
 ## Layout
 

@@ -53,39 +53,41 @@ CHOP_DIS holds the chopper in phase 0 (P1 high), whatever CLK does.
 
 ### Whole regulator, mission mode
 
-Each figure is the worst over the corners that the row runs at (tt, ss_cold and ff_hot unless the condition names one), with the corner where it falls. The figures come from the whole `signoff run` of commit ae7b35a, with the error amplifier simulated from its extracted layout (capacitance only) and every other block from its schematic. The regulator core has not changed since. A clean-clone run of commit c2cd3f1, stopped before it finished, printed the same regulation, untrimmed error, dropout, loop and ripple figures to the last digit.
+Each figure is the worst over the corners that the row runs at (tt, ss_cold and ff_hot unless the condition names one), with the corner where it falls. The figures come from the clean-clone CI run of commit ea21f51, with the error amplifier simulated from its extracted layout (capacitance only) and every other block from its schematic. The margin is the distance from the worst figure to the limit, as a share of the limit.
 
-| Figure | Condition | Worst | Where | Limit |
-|---|---|---|---|---|
-| Mean VOUT error (mV) | 1 mA, chopping | 0.91 | ff_hot (tt 0.43) | 10 |
-| Chopped minus static mean VOUT (mV) | 1 mA, 10 kOhm reference source | 0.20 | ss_cold | 1 (project row) |
-| Untrimmed error, worst of 30 (mV) | ss_cold, 1 mA, mean of the static phases | 2.84 | sample 29 | 10 |
-| Error spread, sigma of 30 (mV) | ss_cold, chopped / chopper held through the test mode (held: signoff sim of dc_error_unchopped) | 1.23 / 2.71 | | ratio above 1 |
-| Static VOUT error (mV) | no load to 10 mA, mean of the phases | 5.57 | ss_cold, 10 mA | 10 (project row) |
-| Chopped VOUT error (mV) | 10 mA, 200 mOhm, no mismatch | 9.23 | ss_cold | 10 (project row) |
-| Dropout (mV) | 10 mA, -40 / 27 / 105 C, larger of static and chopped | 233.7 | ss_cold, -40 C, chopped | 250 |
-| Phase margin (deg) | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 68.3 | ss_cold, 10 mA, 20 mOhm | 50 |
-| Unity-gain frequency (MHz) | the same | 0.959 | tt, 10 mA, 200 mOhm | 1 |
-| Chopping ripple, worst of 10 (mVpp) | 10 mA, 200 mOhm | 0.75 | tt | 3 |
-| VOUT shift from ATEST (mV) | mux off, ATEST at 0 or VIN, 0.1 mA, ff_hot | 5.9e-4 | ff_hot | 1 |
-| Quiescent current (uA) | tt, no load, chopping, VIN current with the bias | 93.5 | tt | 100 |
-| Start-up settling (us) | 10 us VIN ramp, 1.2 kOhm | 21.2 | ss_cold | 100 |
-| Driver swing, low / VIN - high (V) | pass gate as load | 0.014 / 0.012 | ff_hot / ss_cold | 0.25 |
-| Driver phase margin (deg) | 0.1 and 10 mA | 72.9 | ff_hot, 10 mA | 50 |
-| Test buffer phase margin (deg) | FB, pass gate, bias node, 1 MOhm and 50 pF | 72.2 | ff_hot, bias node | 50 (project row) |
-| Amplifier gain, extracted (dB) | alone, both static phases | 35.65 | ss_cold | 34 |
-| Load-step undershoot (mV) | 0.1 to 10 mA, 1 us edge | 12.4 | ss_cold | 50 (stretch) |
-| ATEST reading of VOUT (mV) | 20 us after selecting, 1 MOhm and 50 pF | 1.18 | ss_cold | 2 (stretch) |
-| ATEST reading through the test buffer (mV) | FB, pass gate, bias node, tt | 20.3 | pass gate | 2 (stretch, missed) |
+| Figure | Condition | Worst | Where | Limit | Margin |
+|---|---|---|---|---|---|
+| Mean VOUT error (mV) | 1 mA, chopping | 1.11 | ff_hot (tt 0.40) | 10 | 89 % |
+| Chopped minus static mean VOUT (mV) | 1 mA, 10 kOhm reference source | 0.18 | ss_cold | 1 (project row) | 82 % |
+| Untrimmed error, worst of 30 (mV) | ss_cold, 1 mA, mean of the static phases | 3.87 | sample 22 | 10 | 61 % |
+| Error spread, sigma of 30 (mV) | ss_cold, chopped / chopper held through the test mode | 1.63 / 2.88 | | ratio above 1 | ratio 1.77 |
+| Static VOUT error (mV) | no load to 10 mA, mean of the phases | 5.43 | ss_cold, 10 mA | 10 (project row) | 46 % |
+| Chopped VOUT error (mV) | 10 mA, 200 mOhm, no mismatch | 8.41 | ss_cold | 10 (project row) | 16 % |
+| Dropout (mV) | 10 mA, -40 / 27 / 105 C, larger of static and chopped | 225.9 | ss_cold, -40 C, chopped | 250 | 9.7 % |
+| Phase margin (deg) | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 53.6 | ss_cold, 10 mA, 20 mOhm | 50 | 7.2 % |
+| Unity-gain frequency (MHz) | the same | 0.859 | tt, 10 mA, 200 mOhm | 1 | 14 % |
+| Chopping ripple, worst of 10 (mVpp) | 10 mA, 200 mOhm | 0.49 | tt | 3 | 84 % |
+| VOUT shift from ATEST (mV) | mux off, ATEST at 0 or VIN, 0.1 mA, ff_hot | 5.9e-4 | ff_hot | 1 | |
+| Quiescent current (uA) | tt, no load, chopping, VIN current with the bias | 86.7 | tt | 100 | 13 % |
+| Start-up settling (us) | 10 us VIN ramp, 1.2 kOhm | 21.3 | ss_cold | 100 | 79 % |
+| Driver swing, low / VIN - high (V) | pass gate as load | 0.014 / 0.012 | ff_hot / ss_cold | 0.25 | 95 % |
+| Driver phase margin (deg) | 0.1 and 10 mA | 72.9 | ff_hot, 10 mA | 50 | 46 % |
+| Test buffer phase margin (deg) | FB, pass gate, bias node, 1 MOhm and 50 pF | 72.1 | ff_hot, bias node | 50 (project row) | 44 % |
+| Amplifier gain, extracted (dB) | alone, both static phases | 35.89 | ss_cold | 34 | |
+| Load-step undershoot (mV) | 0.1 to 10 mA, 1 us edge | 11.4 | ss_cold | 50 (stretch) | |
+| ATEST reading of VOUT (mV) | 20 us after selecting, 1 MOhm and 50 pF | 1.19 | ss_cold | 2 (stretch) | |
+| ATEST reading through the test buffer (mV) | FB, pass gate, bias node, tt | 5.11 | pass gate | 2 (stretch, missed) | |
 
-The dropout rows are the chopped figure at every corner and temperature. The static sweep gave 99 to 137 mV and the chopped ramp 156 to 234 mV.
+The dropout rows are the chopped figure at every corner and temperature. The static sweep gave 99 to 137 mV and the chopped ramp 155 to 226 mV.
 
-### Test mode, model and controller
+The design aims at 10 % margin on unity gain, quiescent current and dropout, and at a chopped 10 mA error within 8 mV, so that the reference filter (about 2 uA) and the drawn pass device (gate wiring on the driver's load) still fit. Unity gain and quiescent current reach it. Dropout holds 9.7 % and the chopped 10 mA error is 8.41 mV, the best figures of nine recorded attempts (design note "Margin on the binding rows"). The 0.13 pF at EO that lowered the unity gain took the phase margin from 68.3 to 53.6 deg, and the least saturation margin of the ripple bench's mismatch samples is 3.5 mV (ff_hot), so both are thin.
 
-These tables hold the rows added with the test controller and the model, with the worst figure of each row at each corner. They come from `signoff sim` runs of the named benches at tt, ss_cold and ff_hot, and a blank cell is a corner that the row does not run at. The two ATEST reading rows run at tt in `signoff run`, and their ss_cold and ff_hot cells come from runs at those corners.
+### Every row at each corner
+
+These tables hold every row of the sign-off with the worst figure at each corner, from the same run. A blank cell is a corner that the row does not run at. Row `atest_read_buffered` runs at tt in the sign-off, and `signoff sim` runs of `tbuf_settle` and `atest_read` at ss_cold and ff_hot read the pass gate 5.2 and 6.3 mV low (design note "Test buffer slewing on ATEST").
 
 <!-- tables begin -->
-Generated by `doc/tables.py` from the signoff sim runs of model and noise_model (tt on the merged tree, ss_cold and ff_hot before the merge, with the same circuit), of the controller's three benches at tt and of load_step at tt, and of dc_error_unchopped (nominal, and 30 mismatch samples at ss_cold), mux_select, atest_read and startup_pins at tt, ss_cold and ff_hot with the resistor pull-downs. Each cell is the worst figure of the row at that corner.
+Generated by `doc/tables.py` from the clean-clone CI run of commit ea21f51 (signoff run of lonchop and lonchop_ea). Each cell is the worst figure of the row at that corner.
 
 ### Whole regulator, transistors
 
@@ -93,14 +95,53 @@ The error amplifier is simulated from its extracted layout and every other block
 
 | Row | Condition | tt | ss_cold | ff_hot | Unit | Limit |
 |---|---|---|---|---|---|---|
-| offset_spread_unchopped | Spread of the signed output error with the chopper disabled through the test mode, one phase |  | 2.706 |  | mV | no limit, stretch |
-| undershoot | Undershoot for a 0.1 to 10 mA load step with a 1 us edge | 11.26 |  |  | mV | at most 50, stretch |
+| regulation_typical | \|mean VOUT - 1.2 V\| at 1 mA, chopping at 10 MHz, no mismatch | 0.4048 |  |  | mV | at most 10 |
+| regulation | \|mean VOUT - 1.2 V\| at 1 mA, chopping at 10 MHz, no mismatch | 0.4048 | 0.2706 | 1.11 | mV | at most 10 |
+| startup | VIN ramp 0 to vdd in 10 us, 1 mA: time until VOUT stays within 12 mV of 1.2 V | 15.2 | 21.34 | 12.43 | us | at most 100 |
+| startup_overshoot | Start-up overshoot of VOUT above 1.2 V | 4.286 | 3.146 | 1.351 | mV | at most 60, stretch |
+| output_error | Untrimmed \|VOUT - 2 VREF\| at 1 mA, mean of the two static chopper phases |  | 3.868 |  | mV | at most 10 |
+| dropout | VIN - VOUT at 10 mA where VOUT has fallen 12 mV below its value at VIN = 1.6 V | 193.4 | 225.9 | 173.6 | mV | at most 250 |
+| phase_margin | Loop phase margin, 470 nF with ESR, static chopper phase | 57.26 | 53.6 | 61.62 | deg | at least 50 |
+| unity_gain | Loop unity-gain frequency, a tenth of the 10 MHz chopping clock and below the ESR zero | 0.859 | 0.8194 | 0.826 | MHz | at most 1 |
+| ripple | Chopping ripple at VOUT, peak to peak, 10 mA, 200 mOhm ESR, worst mismatch sample | 0.4942 | 0.4294 | 0.4707 | mV | at most 3 |
+| atest_leakage | VOUT shift with the mux off and ATEST at either rail, 0.1 mA |  |  | 0.0005858 | mV | at most 1 |
+| quiescent_current | VIN current plus the 1 uA bias at no load, chopping on, averaged over whole clock periods of a transient | 86.74 |  |  | uA | at most 100 |
+| offset_spread_chopped | Spread of the signed output error, mean of the two static chopper phases |  | 1.632 |  | mV | no limit, stretch |
+| offset_spread_unchopped | Spread of the signed output error with the chopper disabled through the test mode, one phase |  | 2.881 |  | mV | no limit, stretch |
+| undershoot | Undershoot for a 0.1 to 10 mA load step with a 1 us edge | 11.21 | 11.36 | 10.69 | mV | at most 50, stretch |
 | atest_readout | \|V(ATEST) - VOUT\| 20 us after selecting VOUT, into 1 MOhm and 50 pF | 0.8577 | 1.194 | 0.6855 | mV | at most 2, stretch |
-| atest_read_buffered | \|V(ATEST) - node\| 20 us after selecting FB, the pass gate or the bias test node | 6.022 | 184.1 | 6.746 | mV | at most 2, stretch |
-| startup_command_low | Highest level on MUX_EN, SEL1, SEL0 and CHOP_DIS through the 10 us VIN ramp and 5 us after it, with RST_N, TSCK and TSDI open; 0.16 V is 10% of the lowest VIN | 0.001611 | 0.001616 | 0.001769 | V | at most 0.16 |
-| unchopped_clock_held | Swing of P1 and P2 while the clock runs after a frame that sets CHOP_DIS | 4.775e-08 | 3.571e-08 | 3.146e-08 | V | at most 0.16 |
-| mux_selection | Frames selecting BT, FB, PG and VOUT in turn whose command nets miss the frame bits, or where ATEST is neither within 50 mV of the node nor 50 mV nearer it than at the load | 0 | 0 | 0 |  | at most 0 |
-| mux_off_after_wrong_key | MUX_EN and TB_EN after a frame with a wrong key | 5.58e-07 | 4.873e-09 | 0.0001582 | V | at most 0.16 |
+| load_band | \|VOUT - 1.2 V\|, mean of the two static chopper phases, at no load, 0.1, 1 and 10 mA | 5.209 | 5.431 | 4.976 | mV | at most 10 |
+| load_saturation | Least V_DS - V_DSsat over the amplifier's output branch (both folding sources, output cascode, NMOS cascode and mirror), both static phases | 127.4 | 141.4 | 19.48 | mV | at least 0 |
+| eo_floor | Least EO over both static phases | 0.9588 | 0.7152 | 1.162 | V | at least 0.3 |
+| eo_ceiling | Least VIN - EO over both static phases | 0.5007 | 0.5773 | 0.5069 | V | at least 0.3 |
+| loop_band | \|VOUT - 1.2 V\| at the operating point of each loop gain | 5.209 | 5.431 | 4.976 | mV | at most 10 |
+| loop_saturation | Output-branch saturation margin at the operating point of each loop gain | 130.7 | 141.4 | 22.69 | mV | at least 0 |
+| ripple_band | \|mean VOUT - 1.2 V\| over the ripple window, no mismatch (the mismatch samples are held by output_error at 1 mA) | 7.486 | 8.412 | 6.937 | mV | at most 10 |
+| ripple_saturation | Output-branch saturation margin at the ripple bench's starting point | 109.6 | 130 | 3.5 | mV | at least 0 |
+| atest_leak_band | Largest \|VOUT - 1.2 V\| over the leakage bench's four points |  |  | 2.959 | mV | at most 10 |
+| atest_leak_saturation | Least output-branch saturation margin over the leakage bench's four points |  |  | 31.89 | mV | at least 0 |
+| iq_band | \|VOUT - 1.2 V\| at the end of the quiescent-current window | 6.878 |  |  | mV | at most 10 |
+| iq_saturation | Output-branch saturation margin at no load | 127.4 |  |  | mV | at least 0 |
+| iq_settled | Mean current into the load capacitor over the quiescent-current window, 5 % of the quiescent-current limit (5 uA is 10.6 mV/ms of VOUT drift) | 0.05907 |  |  | uA | at most 5 |
+| iq_corners | Quiescent current at every corner, for information | 86.74 | 64.89 | 406.2 | uA | at most 100, stretch |
+| chopping_residual | \|chopped mean VOUT - mean of the two static phases\| at 1 mA, reference through 10 kOhm | 0.09145 | 0.182 | 0.07347 | mV | at most 1 |
+| atest_read_buffered | \|V(ATEST) - node\| 20 us after selecting FB, the pass gate or the bias test node | 5.113 |  |  | mV | at most 2, stretch |
+| startup_command_low | Highest level on MUX_EN, SEL1, SEL0 and CHOP_DIS through the 10 us VIN ramp and 5 us after it, with RST_N, TSCK and TSDI open; 0.16 V is 10% of the lowest VIN | 0.001611 | 0.001624 | 0.001769 | V | at most 0.16 |
+| unchopped_clock_held | Swing of P1 and P2 while the clock runs after a frame that sets CHOP_DIS | 2.609e-08 | 4.48e-08 | 2.861e-08 | V | at most 0.16 |
+| mux_selection | Frames selecting BT and FB in turn (part 0), and PG and VOUT in turn (part 1), whose command nets miss the frame bits, or where ATEST is neither within 50 mV of the node nor 50 mV nearer it than at the load | 0 | 0 | 0 |  | at most 0 |
+| mux_off_after_wrong_key | MUX_EN and TB_EN after a frame with a wrong key, which follows the FB selection in part 0 and the VOUT selection in part 1 | 5.581e-07 | 4.887e-09 | 0.0001582 | V | at most 0.16 |
+
+### Blocks alone
+
+Buffers and clock generator from their schematics, the error amplifier's gain from its extracted layout.
+
+| Row | Condition | tt | ss_cold | ff_hot | Unit | Limit |
+|---|---|---|---|---|---|---|
+| buffer_swing_low | Buffer output with its input at VSS, loaded by the pass device | 0.009256 | 0.006511 | 0.01374 | V | at most 0.25 |
+| buffer_swing_high | VIN minus the buffer output with its input at VIN, loaded by the pass device | 0.009244 | 0.01212 | 0.008677 | V | at most 0.25 |
+| buffer_stability | Phase margin of the unity-gain buffer driving the pass gate | 83.11 | 94.77 | 72.93 | deg | at least 50 |
+| test_buffer_stability | Phase margin of the test buffer through the mux into 1 MOhm and 50 pF, reading FB, the pass gate and the bias test node | 76.94 | 84.8 | 72.1 | deg | at least 50 |
+| ea_gain | DC gain of the chopped amplifier alone in a static phase (parameter chop_phase), with EO at V_R, its inputs fed through the reference's and the divider's source impedances and EO loaded by the pass-gate buffer's input. The specification asks for about 40 dB; dropout at 10 mA needs at least 50 V/V. | 36.37 | 35.89 | 36.59 | dB | at least 34 |
 
 ### Model
 
@@ -108,9 +149,9 @@ The Python model, from block simulations at each corner. The noise figure is an 
 
 | Row | Condition | tt | ss_cold | ff_hot | Unit | Limit |
 |---|---|---|---|---|---|---|
-| noise | Integrated output noise 10 Hz to 100 kHz at 10 mA (model, estimated from .noise with the chopper static and the input pair flicker removed) | 38.18 | 37.37 | 36.78 | uVrms | at most 60 |
-| model_agreement | \|model - transistors\| on DC output error at 1 mA | 0.001225 | 0.0005659 | 0.00129 | mV | at most 1 |
-| model_output_error | Model's untrimmed \|VOUT - 2 VREF\| at 1 mA: the largest static error over its mismatch seeds plus the chopping residual (model) | 1.353 | 1.076 | 1.607 | mV | at most 10 |
+| noise | Integrated output noise 10 Hz to 100 kHz at 10 mA (model, estimated from .noise with the chopper static and the input pair flicker removed) | 41.34 | 38.83 | 39.5 | uVrms | at most 60 |
+| model_agreement | \|model - transistors\| on DC output error at 1 mA | 0.001188 | 0.0005784 | 0.005043 | mV | at most 1 |
+| model_output_error | Model's untrimmed \|VOUT - 2 VREF\| at 1 mA: the largest static error over its mismatch seeds plus the chopping residual (model) | 1.613 | 2.274 | 0.9108 | mV | at most 10 |
 
 ### Test controller
 
@@ -142,13 +183,13 @@ RTL and routed gate netlist in Icarus, and OpenSTA on the routed block, at one c
 
 ![Error amplifier layout](lonchop_ea_layout.png)
 
-`doc/plots.py` draws the curves from the waveforms of a run's spec folder. The loop gain, start-up and dropout curves come from the whole run of commit ae7b35a, and the load step from a `signoff sim` run of `load_step` at tt. `model/plot_noise.py` draws the noise spectrum from a `signoff sim` run of `noise_model` at tt. The noise spectrum is a `.noise` estimate with the chopper static, because ngspice has no periodic noise analysis. The layout is drawn by `layout/snapshot.py` from the amplifier's GDS.
+`doc/plots.py` draws the curves from the waveforms of a run's spec folder. The loop gain, start-up, dropout and load-step curves come from the clean-clone CI run of commit ea21f51 (`python3 doc/plots.py build/signoff/lonchop/spec`). The chopped dropout ramps start at 1.52 V and stop once VOUT is 25 mV below its static value at 1.6 V, so their dashed curves are short. `model/plot_noise.py` draws the noise spectrum from a `signoff sim` run of `noise_model` at tt, before the margin changes, and was not redrawn. The noise spectrum is a `.noise` estimate with the chopper static, because ngspice has no periodic noise analysis. The layout is drawn by `layout/snapshot.py` from the amplifier's GDS.
 
 ## Conditions of use
 
-- The pass device leaks about 180 uA at ff_hot with its gate at VIN. A bleeder inside `lonchop_pass` senses that leakage and sinks about 298 uA from VOUT at ff_hot, 2.4 uA at tt and under 1 nA at ss_cold (a scratch operating-point bench, `signoff sim` at each corner). Because of it, the quiescent current at ff_hot is 414 uA, against 93.5 uA at tt.
-- At no load the loop crosses unity near 10 kHz, so VOUT takes about 100 us to settle after chopping starts. It settles 6.8 mV high at tt with no load, and no minimum load is needed.
-- The static load regulation comes from the amplifier's finite gain: VOUT is 5 to 6 mV high at no load and 5 to 6 mV low at 10 mA, and chopping adds up to 3.7 mV at 10 mA.
+- The pass device leaks about 180 uA at ff_hot with its gate at VIN. A bleeder inside `lonchop_pass` senses that leakage and sinks about 298 uA from VOUT at ff_hot, 2.4 uA at tt and under 1 nA at ss_cold (a scratch operating-point bench, `signoff sim` at each corner). Because of it, the quiescent current at ff_hot is 406 uA, against 86.7 uA at tt (row `iq_corners`, stretch).
+- At no load the loop crosses unity near 10 kHz, so VOUT takes about 100 us to settle after chopping starts. It settles 6.9 mV high at tt with no load, and no minimum load is needed.
+- The static load regulation comes from the amplifier's finite gain: VOUT is 5 to 6 mV high at no load and 5 to 6 mV low at 10 mA, and chopping adds up to 3 mV at 10 mA.
 - A reading of FB, the pass gate or the bias node on ATEST goes through the test buffer and its 1.7 kOhm resistor. It reads low by the drop of the tester's current across about 2.1 kOhm of series resistance and switch, 5 to 6 mV at the pass gate and up to 3 mV at FB and the bias node at every corner (`signoff sim` of tbuf_settle and atest_read). Use it as an estimate.
 - The test buffer sinks only its bias current, so a buffered reading falls at about 0.2 V/us into the tester's 50 pF and rises much faster. When you step from a higher node to a lower one, allow about 5 us per volt before you read. VOUT is read through its own switch and settles within about 1 us either way.
 - RST_N, TSCK and TSDI each sink up to about 13 uA while driven to VIN, through their pull-downs. Each command bit set in test mode draws up to about 4 uA more from VIN. In mission mode the pins and the command nets are low and draw nothing.

@@ -67,3 +67,9 @@ Scaled by the ratios above, the four benches would take about 53 CPU minutes for
 
 The buffered readings through the gate-level controller agree with `tbuf_settle` to 0.1 uV. `atest_read` at tt (`signoff sim signoff/lonchop.toml atest_read --corner tt --at select=1,2,3`) printed 1.5861, 5.1132 and 1.0321 mV in 116 to 129 s a run.
 
+
+## Mux selection in two runs
+
+In the clean-clone CI run of commit 68eb16f the unchanged `mux_select` took up to 12.2 minutes a run (tt), over the 10 minutes allowed for one simulation. Its five frames (BT, FB, PG, VOUT and the wrong key) are now two runs of three frames, set by the bench parameter `part`: part 0 selects BT and FB and then sends the wrong key, and part 1 selects the pass gate and VOUT and then sends the wrong key. Rows `mux_selection` and `mux_off_after_wrong_key` hold at both parts. The wrong key now follows a buffered selection (FB, with TB_EN on) as well as the VOUT selection, and the pass gate is read rising from the mux's off state instead of from FB.
+
+`signoff sim signoff/lonchop.toml mux_select --corner ss_cold --samples 0` printed no wrong selection in either part and an off level of 4.9e-9 V, as the five-frame bench did (4.87e-9 V). The pass gate read 27 mV high 1.55 us after its load (0.990 V against 0.963 V), where the five-frame bench had read it 13.5 mV low, because ATEST now rises from 0 V. Both are within the row's 50 mV. The two runs shared the machine with a whole CI run, so their times (17 minutes each, at a lower priority) say nothing of their cost, which the clean-clone run gives (`doc/ci_profile.md`). Six frames cost about a fifth more CPU time than five.

@@ -12,7 +12,7 @@ The tie is checked at gate level by `startup_pins`. It runs the whole IP through
 
 ## Start-up
 
-The `startup` bench was first run on the whole IP with the pins open, to 60 us with a 10 ns step limit. In the clean-clone run of commit c2cd3f1, which shared the 8 cores with other runs, it had used 38 minutes of CPU at each corner after 49 minutes and had not finished. The first 2 us alone, with VIN still low, took 30 s for 812 timepoints when run by hand. `startup` therefore stays on `lonchop_core`, as in mission mode, and holds the start-up rows over its 120 us, while `startup_pins` covers the pins over the ramp.
+The `startup` bench was first run on the whole IP with the pins open, to 60 us with a 10 ns step limit. In the clean-clone run of commit c2cd3f1, which shared the 8 cores with other runs, it had used 38 minutes of CPU at each corner after 49 minutes and had not finished. The first 2 us alone, with VIN still low, took 30 s for 812 timepoints when run by hand. `startup` therefore stays on `lonchop_core`, as in mission mode, and holds the start-up rows over its 40 us, while `startup_pins` covers the pins over the ramp.
 
 ## Step limit
 
