@@ -98,10 +98,10 @@ XMPBB MB GPB TB_IN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 * about 1.7 kOhm isolates the buffer from the 50 pF tester, for 72 deg or more of margin; it reads 0.2 % low into 1 MOhm
 XRTB TB_OUT TBR VSS sky130_fd_pr__res_high_po w=0.35 l=1.75
 XMNAT TBR GNT MT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPAT TBR GPT MT VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMPAT TBR GPT MT VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMNST MT TBOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNBT MT GNT NA VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPBT MT GPT NA VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMPBT MT GPT NA VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * test buffer input shunt
 XMNSI TB_IN TBOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
