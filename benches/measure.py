@@ -212,7 +212,34 @@ def report_atest(folder):
     print(f"shift_mv = {max(low, high):.4g}")
 
 
-REPORTS = {"loop": report_regulator_loop, "buffer_loop": report_buffer_loop, "startup": report_startup, "atest": report_atest, "dropout": report_dropout}
+def edge_times(time, clock, level):
+    """Times at which a clock crosses half its level, rising or falling."""
+    above = clock > level / 2
+    edges = np.nonzero(above[1:] != above[:-1])[0] + 1
+    return [interpolate(time, k, (level / 2 - clock[k - 1]) / (clock[k] - clock[k - 1])) for k in edges]
+
+
+def form_difference(time, clock, first, second, level, settle, edges):
+    """Largest difference between two sets of nets, settle after each clock edge and at the end."""
+    found = edge_times(time, clock, level)
+    if len(found) != edges:
+        raise MeasureError(f"the clock has {len(found)} edges, not {edges}")
+    samples = [edge + settle for edge in found] + [time[-1]]
+    if samples[-2] > time[-1]:
+        raise MeasureError("the run ends before the last edge has settled")
+    return max(abs(np.interp(samples, time, one) - np.interp(samples, time, other)).max()
+               for one, other in zip(first, second))
+
+
+def report_forms(folder):
+    """Command nets of the controller in transistors against the controller as logic, after every TSCK edge."""
+    time, columns = read_columns(folder / "forms.txt", 9)
+    level = columns[0].max()
+    difference = form_difference(time, columns[0], columns[1:5], columns[5:9], level, 45e-9, 32)
+    print(f"command_difference_v = {difference:.4g}")
+
+
+REPORTS = {"loop": report_regulator_loop, "buffer_loop": report_buffer_loop, "startup": report_startup, "atest": report_atest, "dropout": report_dropout, "forms": report_forms}
 
 
 def main(argv):

@@ -1,9 +1,9 @@
 Lonchop test mux selection through the controller
-.include harness_top.inc
+.include harness_logic.inc
 .include frame.inc
 .param iload=1e-3
 
-* CLK is held low, so the loop rests in one chopper phase and the gate-level run stays short
+* CLK is held low, so the loop rests in one chopper phase and the run stays short
 .param chop=0 chop_phase=0
 
 * tester: reset released, then two selections in turn and a frame with a wrong key. Part 0 selects
@@ -21,9 +21,9 @@ RSCK sck2 tsck 1k
 RSDI sdi2 tsdi 1k
 VPART part_level 0 {part}
 
-.save v(part_level) v(atest) v(vout) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(xdut.mux_en) v(xdut.sel1) v(xdut.sel0) v(xdut.xcore.tb_en) v(vin)
-* Gear integration. With the trapezoidal rule some gate-level runs took several times longer,
-* because the step was cut for convergence while the circuit was static.
+.save v(unknown) v(part_level) v(atest) v(vout) v(xdut.xcore.fb) v(xdut.xcore.pg) v(xdut.xcore.bt) v(mux_en) v(sel1) v(sel0) v(xdut.xcore.tb_en) v(vin)
+* Gear integration, set while the controller ran in transistors, where the trapezoidal rule cut
+* the step for convergence while the circuit was static. It is kept so the readings compare.
 .option method=gear
 .control
 tran 0.5n 9.6u 0 20n
@@ -56,9 +56,9 @@ foreach select $selects
   meas tran n1 find v(xdut.xcore.fb) at=$&sample_time
   meas tran n2 find v(xdut.xcore.pg) at=$&sample_time
   meas tran n3 find v(xdut.xcore.bt) at=$&sample_time
-  meas tran mux_en_v find v(xdut.mux_en) at=$&sample_time
-  meas tran sel1_v find v(xdut.sel1) at=$&sample_time
-  meas tran sel0_v find v(xdut.sel0) at=$&sample_time
+  meas tran mux_en_v find v(mux_en) at=$&sample_time
+  meas tran sel1_v find v(sel1) at=$&sample_time
+  meas tran sel0_v find v(sel0) at=$&sample_time
   let nodes = vector(4)
   let nodes[0] = n0
   let nodes[1] = n1
@@ -85,11 +85,19 @@ foreach select $selects
 end
 
 * the wrong key must leave the mux off
-meas tran mux_en_after find v(xdut.mux_en) at=9.5u
+meas tran mux_en_after find v(mux_en) at=9.5u
 meas tran tb_en_after find v(xdut.xcore.tb_en) at=9.5u
 let off_level = max(mux_en_after, tb_en_after)
 echo "wrong_selects = $&wrong"
 echo "select_error_mv = $&worst_mv"
 echo "off_level_v = $&off_level"
+
+* the logic must never have seen an x
+meas tran unknown_max max v(unknown)
+let logic_unknown = 0
+if unknown_max > vin_level/2
+  let logic_unknown = 1
+end
+echo "logic_unknown = $&logic_unknown"
 .endc
 .end

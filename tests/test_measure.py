@@ -340,3 +340,69 @@ def test_ramp_dropout_sags_with_the_reference_in_either_order():
     assert high == pytest.approx((1.6 - 0.012 / 0.2) - 1.188, abs=1e-6)
     assert low == pytest.approx((1.6 - 0.022 / 0.2) - 1.178, abs=1e-6)
     assert high > low + 0.03
+
+
+def clocked(time, edges_at, level=1.8):
+    """A clock that toggles at each of edges_at, starting low."""
+    return level * (np.searchsorted(edges_at, time, side="right") % 2)
+
+
+def test_edge_times_of_a_clock():
+    time = np.linspace(0, 1e-6, 10001)
+    found = measure.edge_times(time, clocked(time, [100e-9, 150e-9, 400e-9]), 1.8)
+    assert found == pytest.approx([100e-9, 150e-9, 400e-9], abs=1e-10)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_form_difference_takes_the_worst_net_in_either_order(swap):
+    time = np.linspace(0, 1e-6, 10001)
+    clock = clocked(time, [100e-9, 200e-9, 300e-9, 400e-9])
+    same = np.where(time > 210e-9, 1.8, 0.0)
+    late = np.where(time > 230e-9, 1.8, 0.0)
+    small = np.where(time > 300e-9, 0.3, 0.0)
+    large = np.where(time > 300e-9, 0.7, 0.0)
+    first, second = [same, small], [late, large]
+    if swap:
+        first, second = second, first
+    assert measure.form_difference(time, clock, first, second, 1.8, 45e-9, 4) == pytest.approx(0.4)
+    assert measure.form_difference(time, clock, [same, small], [same, large], 1.8, 45e-9, 4) == pytest.approx(0.4)
+    assert measure.form_difference(time, clock, [small, same], [large, same], 1.8, 45e-9, 4) == pytest.approx(0.4)
+
+
+def test_form_difference_sees_a_net_one_edge_late():
+    time = np.linspace(0, 1e-6, 10001)
+    clock = clocked(time, [100e-9, 200e-9, 300e-9, 400e-9])
+    on_time = np.where(time > 310e-9, 1.8, 0.0)
+    one_edge_late = np.where(time > 410e-9, 1.8, 0.0)
+    assert measure.form_difference(time, clock, [on_time], [one_edge_late], 1.8, 45e-9, 4) == pytest.approx(1.8)
+    assert measure.form_difference(time, clock, [on_time], [on_time], 1.8, 45e-9, 4) == pytest.approx(0.0)
+
+
+def test_form_difference_refuses_a_missed_frame():
+    time = np.linspace(0, 1e-6, 10001)
+    clock = clocked(time, [100e-9, 200e-9, 300e-9])
+    with pytest.raises(measure.MeasureError, match="3 edges, not 4"):
+        measure.form_difference(time, clock, [clock], [clock], 1.8, 45e-9, 4)
+    clock = clocked(time, [100e-9, 200e-9, 300e-9, 980e-9])
+    with pytest.raises(measure.MeasureError, match="before the last edge"):
+        measure.form_difference(time, clock, [clock], [clock], 1.8, 45e-9, 4)
+
+
+def test_forms_report(tmp_path, capsys):
+    time = np.linspace(0, 4e-6, 40001)
+    edges = 150e-9 + 50e-9 * np.arange(32)
+    clock = clocked(time, edges)
+    gate = [np.where(time > 1.66e-6, 1.8, 0.0)] * 4
+    logic = [np.where(time > 1.66e-6, 1.8, 0.0)] * 3 + [np.where(time > 1.66e-6, 1.5, 0.0)]
+    columns = [clock] + gate + logic
+    np.savetxt(tmp_path / "forms.txt", np.column_stack([value for column in columns for value in (time, column)]))
+    measure.report_forms(tmp_path)
+    assert float(printed_values(capsys)["command_difference_v"]) == pytest.approx(0.3)
+
+
+def test_forms_report_refuses_bad_input(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.report_forms(tmp_path)
+    (tmp_path / "forms.txt").write_text("0 0 0\n1 x 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.report_forms(tmp_path)
