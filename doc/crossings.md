@@ -4,7 +4,7 @@ The signed-off corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors an
 
     signoff sim signoff/crossings/lonchop.toml headroom regulation startup buffer_dc buffer_ac tbuf_ac atest_leak clkgen --corner ss_hot,ff_cold,ff_hot_low,ff_hot_res_high,ss_cold_res_low --samples 0
 
-The crossings are defined in `signoff/crossings/lonchop.toml`, which CI does not run. The figures below come from that run on commit b3e52b6, with the error amplifier extracted from its layout and every other block from its schematic, and without mismatch.
+The crossings are defined in `signoff/crossings/lonchop.toml`, which CI does not run. The figures below come from that run on commit 08fc182, with the error amplifier extracted from its layout and every other block from its schematic, and without mismatch.
 
 | Crossing | Process | VIN | Temperature | Passives |
 |---|---|---|---|---|
@@ -18,17 +18,20 @@ The crossings are defined in `signoff/crossings/lonchop.toml`, which CI does not
 
 | Figure | ss_hot | ff_cold | ff_hot_low | ff_hot_res_high | ss_cold_res_low | Limit |
 |---|---|---|---|---|---|---|
-| Mean VOUT error, 1 mA, chopping (mV) | 0.41 | 0.40 | 0.43 | 0.53 | 0.19 | 10 |
-| Static VOUT error, worst of no load to 10 mA (mV) | 6.96 | 4.15 | 6.36 | 4.83 | 5.87 | 10 |
-| Output-branch saturation margin, least (mV) | 53.6 | 58.1 | 59.0 | 88.1 | 28.5 | 0 |
+| Mean VOUT error, 1 mA, chopping (mV) | 0.40 | 0.37 | 0.62 | 0.70 | 0.17 | 10 |
+| Static VOUT error, worst of no load to 10 mA (mV) | 7.25 | 4.24 | 6.63 | 5.20 | 5.53 | 10 |
+| Output-branch saturation margin, least of no load to 10 mA (mV) | 20.4 | 96.6 | -23.5 (missed) | 30.3 | 90.5 | 0 |
+| Output-branch saturation margin, leakage bench at 0.1 mA (mV) | 80.7 | 104.0 | -9.9 (missed) | 43.6 | 99.7 | 0 |
 | EO, least (V) | 0.776 | 1.092 | 0.864 | 1.162 | 0.715 | 0.3 |
 | VIN - EO, least (V) | 0.439 | 0.558 | 0.425 | 0.507 | 0.583 | 0.3 |
-| Start-up settling (us) | 19.2 | 13.3 | 16.0 | 12.5 | 21.0 | 100 |
-| Start-up overshoot (mV) | 0.42 | 11.4 | 0.44 | 0.55 | 0 | 60 |
-| Driver swing, low / VIN - high (mV) | within 12.5 in every crossing | | | | | 250 |
-| Driver phase margin, least (deg) | 71.4 at ff_hot_low, 10 mA, over every crossing | | | | | 50 |
-| Test buffer phase margin, least over FB, PG, bias node (deg) | 79.6 | 75.2 | 72.4 | 80.6 | 77.7 | 50 |
+| Start-up settling (us) | 19.1 | 16.5 | 16.0 | 12.5 | 21.1 | 100 |
+| Start-up overshoot (mV) | 0.41 | 18.8 | 0.63 | 6.1 | 0 | 60 |
+| Driver swing, low / VIN - high (mV) | 8.3 / 12.5 | 10.0 / 6.8 | 11.3 / 10.4 | 10.4 / 8.4 | 8.8 / 12.5 | 250 |
+| Driver phase margin, least of 0.1 and 10 mA (deg) | 87.6 | 77.7 | 71.4 | 89.9 | 76.8 | 50 |
+| Test buffer phase margin, least over FB, PG, bias node (deg) | 79.6 | 75.2 | 72.1 | 80.5 | 76.3 | 50 |
 | VOUT shift from ATEST, mux off (mV) | 2.9e-4 | 5.1e-5 | 6.1e-4 | 7.8e-4 | 2.7e-5 | 1 |
-| Clock dead time (ns) | 2.32 | 1.05 | 1.43 | 1.82 | 1.82 | 1.2 to 2.4 (design) |
+| Clock dead time, shorter of the two (ns) | 2.31 | 1.04 | 1.42 | 1.81 | 1.82 | 1.2 to 2.4 (design) |
 
-Every row that these benches feed was met at every crossing, so no case was added to `signoff/pending`. The clock generator's dead time at ff_cold, 1.05 ns, is below the 1.2 ns that the design aimed at. The chopper switches of both choppers are still off for about 1 ns there, and `regulation` at ff_cold printed 0.40 mV, so it was left as it is. The loop's phase margin and unity gain (`loop_ac`), dropout and ripple were not run at the crossings.
+Two rows missed at ff_hot_low. With no load the output cascode on the EO side (XMCB) had 75 mV of V_DS against a V_DSsat of 99 mV, so `load_saturation` printed -23.5 mV, and at 0.1 mA `atest_leak_saturation` printed -9.9 mV. The same device has the least margin with no load at ss_hot and ff_hot_res_high. It is not fixed, and the cause is traced in `doc/notes/crossing-saturation.md`.
+
+Every other row was met at every crossing. The clock generator's dead time at ff_cold, 1.04 ns, is below the 1.2 ns that the design aimed at. The chopper switches of both choppers are still off for about 1 ns there, and `regulation` at ff_cold printed 0.37 mV, so it was left as it is. The loop's phase margin and unity gain (`loop_ac`), dropout and ripple were not run at the crossings.
