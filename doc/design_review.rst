@@ -272,6 +272,51 @@ The design was reviewed again once every row of the specification but the refere
      - The cascodes went from 24/1.5 to 96/1.5, which cut the difference of their sources at 10 mA from 5.6 to 4.3 mV. An ideal gain boost showed that the swap charge is only about half of the loss, and the other half is on the input side, and a real booster has no headroom at ss_cold (design note "Chopped gain at 10 mA and near dropout").
      - A design deck of the core at ss_cold, 10 mA and 200 mOhm on the schematic: DA - DB from -6.87 to -5.84 mV, the chopped gain from 22.7 to 25.0 against a static 29.4 and 30.7, and the chopped error from 8.89 to 8.01 mV. In the clean-clone run of commit ea21f51, ``ripple`` prints a chopped 10 mA error of 8.41 mV at ss_cold, against 9.23 mV before, and ``dropout`` 225.9 mV against 233.7 mV. The chopped gain is still about a fifth below the static one, and the finding stays partly open.
 
+Review of the margin and CI work
+--------------------------------
+
+The margin and CI work was reviewed on commit 1ccb247, from a clean-clone CI run, the changed netlists and a deck of the review that measured the loop's poles at every load and ESR. Rows E1, E3, E5 and E6 belong to later work and stay open until their covering runs are made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - E1
+     - The 0.13 pF capacitor at EO lowered the crossing at 200 mOhm by moving the EO pole next to it: 2.007 MHz against 0.819 MHz at ss_cold, 10 mA (2.45 times), and the phase margin at ss_cold, 10 mA, 20 mOhm fell from 68.3 to 53.6 deg.
+     - blocking
+     - Rows ``amplifier_pole`` and ``driver_pole`` hold each pole at least three times above the crossing. XCEO goes, and A gm_pass sets the crossing.
+     - Open: ``loop_ac`` does not print the two ratios yet, and both rows stand in ``signoff/pending``.
+   * - E2
+     - Half of CI was spent solving the controller's cells in transistors at every TSCK edge: the four benches with the controller took 121 of the 245 CPU minutes of the clean-clone run of commit ea21f51.
+     - major
+     - ``dc_error_unchopped``, ``mux_select`` and ``atest_read`` run the routed netlist as logic through ``d_cosim`` with Icarus, and drive the command nets through transistor copies of its own output cells. A flag in the logic fails each of them if a pin or a command driver was ever x or z. ``startup_pins`` keeps the controller in transistors (design note "Controller as logic in the analog benches").
+     - ``signoff sim`` of the three benches at ss_cold on the same circuits, controller in transistors and as logic: the 30-sample unchopped spread is 2.881301 mV in both, every sample's offset is equal to six digits, the mux selection rows and the ATEST readings print the same figures, and the three benches took 7.7, 1.0 and 2.3 run minutes against 94.8, 17.2 and 14.5. ``tctl_forms`` at tt: both forms' command nets within 7.1e-17 V, 45 ns after each of the 32 TSCK edges.
+   * - E3
+     - Chopping removes less than half of the spread: 1.63 mV sigma chopped against 2.88 mV held over 30 samples at ss_cold, and the worst untrimmed error rose to 3.87 mV.
+     - major
+     - Break the spread down by source, then chop or enlarge what leads (the mirror's bottom devices, by the review's estimate).
+     - Open.
+   * - E4
+     - The lvt T-switch PMOS XMPAT and XMPBT in ``lonchop_mux`` (16 um in two fingers) carried the junctions of one finger.
+     - minor
+     - The drains are one 8 um strip and the sources two (ad 2.32, as 4.64, pd 16.58, ps 33.16).
+     - ``regulation`` at tt before and after: 0.4048 and 0.4037 mV. The ATEST readings at ss_cold above were run with the change.
+   * - E5
+     - At ff_cold, 10 mA, the loop crosses at 1.21 MHz at 200 mOhm and 1.014 MHz at 20 mOhm, over the 1 MHz limit, and ff_hot_res_high has 51.5 deg with its EO pole at 2.30 times the crossing.
+     - blocking
+     - Configuration ``lonchop_loop`` runs ``loop_ac`` at the five crossings, and the loop is designed to the whole spread of A gm_pass.
+     - Open: ``lonchop_loop`` stands in ``signoff/pending``.
+   * - E6
+     - On a 500 us VIN ramp the bias core is released only at 1.59 V at ss_cold and 1.596 V at ss_cold_res_low, because its start-up waits for NCORE to pass an lvt threshold.
+     - blocking
+     - A start-up release that senses the core's current, and PMOS diodes with less overdrive.
+     - Open.
+
 Review of the reference filter and drawn-core plan
 --------------------------------------------------
 

@@ -18,6 +18,17 @@ class NetlistError(Exception):
     pass
 
 
+def cdl_lines(text):
+    """Lines of a CDL file with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw)
+    return lines
+
+
 def spice_name(name):
     """Return a CDL name with bus bits and escapes as plain characters."""
     return OTHER.sub("_", BUS_BIT.sub(r"_\1", name))
@@ -25,13 +36,7 @@ def spice_name(name):
 
 def convert(text, top="lonchop_tctl"):
     """Return the subcircuit and its instance count."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw)
-
+    lines = cdl_lines(text)
     header = [line.split() for line in lines if line.lower().startswith(".subckt")]
     if len(header) != 1 or header[0][1] != top:
         raise NetlistError(f"expected one subcircuit {top}")

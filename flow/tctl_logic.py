@@ -5,7 +5,7 @@ import argparse
 import re
 import sys
 
-from cdl_spice import spice_name
+from cdl_spice import cdl_lines, spice_name
 
 # Frame pins into the logic and command nets out of it, in vector order, as lonchop_pins names them
 PINS = {"rst_n": "RST_N", "tsck": "TSCK", "tsdi": "TSDI"}
@@ -16,17 +16,6 @@ IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*$")
 
 class NetlistError(Exception):
     pass
-
-
-def cdl_lines(text):
-    """Lines of a CDL file with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw)
-    return lines
 
 
 def plain(name):

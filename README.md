@@ -2,7 +2,7 @@
 
 Lonchop is a 1.2 V, 10 mA low-dropout regulator IP for a SKY130 power-management chip. It regulates VOUT to twice a 0.6 V reference from a 1.6 to 1.95 V input over -40 to 105 C, into 470 nF with 20 to 200 mOhm of ESR. Its error amplifier is chopped at 10 MHz, with the modulator at the input pair's gates and a current-mode demodulator at the low-impedance folding nodes, so no switch sits on the amplifier's output and the untrimmed output error holds under mismatch at 1.6 V. A production tester reaches the regulator through a 4:1 mux onto the ATEST pad.
 
-Every analog block is a transistor schematic on the SKY130 PDK, and the error amplifier is also laid out and simulated from its extracted netlist in every regulator bench. The test controller is SystemVerilog, taken through the stock OpenROAD flow to a routed sky130_fd_sc_hd block, and simulated at gate level from the kit's cell SPICE in the benches that use the test mode. A Python model of error and noise takes its parameters from block simulations at each corner. Every figure not yet met stands in `signoff/pending`.
+Every analog block is a transistor schematic on the SKY130 PDK, and the error amplifier is also laid out and simulated from its extracted netlist in every regulator bench. The test controller is SystemVerilog, taken through the stock OpenROAD flow to a routed sky130_fd_sc_hd block, and simulated from its routed netlist in two forms: in transistors from the kit's cell SPICE in the power-up bench of the test pins, and as logic in Icarus, inside ngspice through `d_cosim`, in the other benches that use the test mode. A Python model of error and noise takes its parameters from block simulations at each corner. Every figure not yet met stands in `signoff/pending`.
 
 The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. Only `SIGNOFF PASS`, the last line of a run, is signed off.
 
@@ -74,8 +74,8 @@ Every figure below is from the clean-clone CI run of commit ea21f51 (`.ci/run`, 
 | Controller bench | RTL and routed netlist, 4786 checks | 0 failures | 0 | met |
 | Controller reset | RTL and routed netlist in Icarus | 0 unknown outputs | 0 | met |
 | Controller flow | routed, slow and fast corners, 5% derate | 0 violations, least slack 0.197 ns (hold, fast) | 0, 0 ns | met |
-| Chopper held through the test mode | gate-level frame, clock running after it | 4.5e-8 V of phase swing (ss_cold) | 0.16 V | met |
-| Mux selection through the test mode | gate-level frames for BT and FB, and for PG and VOUT, each followed by a wrong key | no wrong selection, mux off to 0.16 mV after the wrong key | 0 | met |
+| Chopper held through the test mode | frame through the controller as logic, clock running after it | 4.5e-8 V of phase swing (ss_cold) | 0.16 V | met |
+| Mux selection through the test mode | frames through the controller as logic for BT and FB, and for PG and VOUT, each followed by a wrong key | no wrong selection, mux off to 0.16 mV after the wrong key | 0 | met |
 | Command nets at power-up | 10 us VIN ramp, RST_N, TSCK and TSDI open | 1.8 mV (ff_hot) | 0.16 V | met |
 
 ## Commands
@@ -86,7 +86,7 @@ Every figure below is from the clean-clone CI run of commit ea21f51 (`.ci/run`, 
 | `make ea_open` | Runs the error amplifier's own open-loop bench by hand |
 | `make layout` | Draws the error amplifier's layout into `build/layout/lonchop_ea.gds` |
 | `make layout_png` | Redraws `doc/lonchop_ea_layout.png` from that GDS |
-| `make flow` | Runs the controller through the stock flow into `build/flow` and writes its gate-level SPICE |
+| `make flow` | Runs the controller through the stock flow into `build/flow`, writes its SPICE netlist and compiles its logic form for `d_cosim` |
 | `make controller_sim` | Runs the controller's bench, reset test and timing bench at tt |
 | `make tctl` | Shifts one frame into the routed controller alone in ngspice |
 | `make crossings` | Runs each block's shortest bench at the corner crossings, outside CI |
