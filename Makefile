@@ -44,20 +44,8 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -v tests
 
-# The configurations run side by side, each into its own log, and the logs are
-# printed whole in order afterwards. A run whose exit code is missing fails.
 signoff: layout flow
-	@mkdir -p build/signoff_logs
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); rm -f build/signoff_logs/$$name.rc; \
-	  ( signoff run $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.rc ) & \
-	done; wait
-	@status=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); echo "signoff run $$config"; \
-	  cat build/signoff_logs/$$name.log || status=1; \
-	  rc=$$(cat build/signoff_logs/$$name.rc 2>/dev/null || echo missing); \
-	  [ "$$rc" = 0 ] || { echo "signoff run $$config exited with $$rc"; status=1; }; \
-	done; exit $$status
+	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 # Test controller
 .PHONY: tctl flow controller_sim

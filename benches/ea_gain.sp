@@ -32,7 +32,9 @@ VOUT vout 0 1.2
 .save v(eo) v(vr) v(fb)
 .control
 echo "ea_gain: DC sweep of the feedback source"
-dc VFBS 0.57 0.63 0.1m
+* +-10 mV about the reference holds the balance point (within 0.15 mV of it at every corner);
+* a balance outside the sweep leaves the measures empty and the run fails.
+dc VFBS 0.59 0.61 0.1m
 let eo_vr = v(eo) - v(vr)
 let slope = deriv(v(eo))
 meas dc fb_balance when eo_vr=0

@@ -3,6 +3,7 @@ import csv
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -66,26 +67,32 @@ def simulate_sample(folder, header, netlist):
 def run_model():
     folder, header, netlist, corner = environment()
 
-    say(f"{corner}: driver, replica and divider at 1 mA, amplifier in both static phases")
-    driver, phases, terms = simulate_sample(folder / "nominal", header, netlist)
-    say(f"{corner}: divider ratio {driver.divider_ratio:.6f}, V_R {driver.vr:.4f} V, "
-        f"EO at 1 mA {driver.eo_1ma:.4f} V, driver gain {driver.gain:.3f}")
-    for phase, amplifier in enumerate(phases):
-        say(f"{corner}: phase {phase} offset {1e3 * amplifier.offset:.4f} mV, gain {amplifier.gain:.2f}")
-
-    say(f"{corner}: mismatch samples at seeds {', '.join(str(seed) for seed in SEEDS)}")
-    sample_errors = []
-    for seed in SEEDS:
-        sample_header = spice.mismatch_header(header, seed)
-        _, _, sample_terms = simulate_sample(folder / f"seed_{seed}", sample_header, netlist)
-        sample_errors.append(sample_terms["error"])
-        say(f"{corner}: seed {seed} static error {sample_terms['error']:.4f} mV "
-            f"(divider {sample_terms['divider']:.4f}, offset {sample_terms['offset']:.4f}, "
-            f"finite gain {sample_terms['finite_gain']:.4f})")
-
-    say(f"{corner}: chopping residual from a 10 us transient of the regulator")
+    # The chopping residual's transient is the longest run and needs nothing from the
+    # block simulations, so it runs in a second ngspice process beside them.
+    say(f"{corner}: chopping residual from a 10 us transient of the regulator, beside the block simulations")
     deck = spice.write_deck(DECKS / "residual.sp", folder / "residual", header, netlist)
-    residual = spice.run_deck(deck, ["static0_mv", "static1_mv", "chopped_mv", "residual_mv"])["residual_mv"]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        residual_run = pool.submit(spice.run_deck, deck, ["static0_mv", "static1_mv", "chopped_mv", "residual_mv"])
+
+        say(f"{corner}: driver, replica and divider at 1 mA, amplifier in both static phases")
+        driver, phases, terms = simulate_sample(folder / "nominal", header, netlist)
+        say(f"{corner}: divider ratio {driver.divider_ratio:.6f}, V_R {driver.vr:.4f} V, "
+            f"EO at 1 mA {driver.eo_1ma:.4f} V, driver gain {driver.gain:.3f}")
+        for phase, amplifier in enumerate(phases):
+            say(f"{corner}: phase {phase} offset {1e3 * amplifier.offset:.4f} mV, gain {amplifier.gain:.2f}")
+
+        say(f"{corner}: mismatch samples at seeds {', '.join(str(seed) for seed in SEEDS)}")
+        sample_errors = []
+        for seed in SEEDS:
+            sample_header = spice.mismatch_header(header, seed)
+            _, _, sample_terms = simulate_sample(folder / f"seed_{seed}", sample_header, netlist)
+            sample_errors.append(sample_terms["error"])
+            say(f"{corner}: seed {seed} static error {sample_terms['error']:.4f} mV "
+                f"(divider {sample_terms['divider']:.4f}, offset {sample_terms['offset']:.4f}, "
+                f"finite gain {sample_terms['finite_gain']:.4f})")
+
+        residual = residual_run.result()["residual_mv"]
+    say(f"{corner}: chopping residual {residual:.4f} mV")
 
     say(f"{corner}: transistors, the whole regulator as in the dc_error bench")
     deck = spice.write_deck(spice.ROOT / "benches" / "dc_error.sp", folder / "transistors", header, netlist)
