@@ -245,7 +245,7 @@ The design was reviewed again once every row of the specification but the refere
      - The spec group of ``lonchop`` took about 417 CPU minutes and the whole CI run 53.5 minutes on 8 cores. The longest run (``iq``) took 18.7 minutes, and on a 2-core machine CI would take about 3.5 hours.
      - major
      - Cheaper benches with the same corners, samples, loads and figures: settled starting states (``iq``), transients cut to where the loop has settled (``regulation``, ``ripple``, ``chop_residual``, ``startup``), a dropout ramp read against a short chopped hold and stopped past its figure, and KLU and a looser step control in the gate-level benches (design notes "Cost of the regulator benches" and "Cost of the gate-level benches"). ``make ci_profile`` prints the CPU time of each bench.
-     - The clean-clone run of commit ea21f51: 40.4 minutes of wall time and 245 CPU minutes on 8 cores, against 53.5 minutes and about 417 CPU minutes for the spec group before, and no simulation over 8.4 minutes, against 18.7 (``doc/ci_profile.md``). Every row kept its corners, samples and loads, and every figure that was rerun printed the same before and after to its resolution but the quiescent current, which lost the 1.44 uA that the old window still charged into the load. The aim of 30 minutes and 200 CPU minutes is not reached. The gate-level benches take 121 of the 245 minutes, and the row stays open in ``signoff/pending``.
+     - The clean-clone run of commit ea21f51: 40.4 minutes of wall time and 245 CPU minutes on 8 cores, against 53.5 minutes and about 417 CPU minutes for the spec group before, and no simulation over 8.4 minutes, against 18.7 (``doc/ci_profile.md``). Every row kept its corners, samples and loads, and every figure that was rerun printed the same before and after to its resolution but the quiescent current, which lost the 1.44 uA that the old window still charged into the load. That run missed the budget of 30 minutes and 200 CPU minutes, because the gate-level benches took 121 of the 245 minutes. With the controller as logic (E2) and three shorter runs at the run's end, the clean-clone run of commit 4d52581 took 22.4 minutes and 139.3 CPU minutes, with no simulation over 5.1 minutes, and every figure as in the run of commit 81c48e8 (design note "CI time after the controller became logic"). Closed.
    * - D2
      - A 447-line Verilog reader converted the routed controller to SPICE, while OpenROAD's ``write_cdl`` writes the routed block with its power pins.
      - minor
@@ -295,7 +295,7 @@ The margin and CI work was reviewed on commit 1ccb247, from a clean-clone CI run
      - Half of CI was spent solving the controller's cells in transistors at every TSCK edge: the four benches with the controller took 121 of the 245 CPU minutes of the clean-clone run of commit ea21f51.
      - major
      - ``dc_error_unchopped``, ``mux_select`` and ``atest_read`` run the routed netlist as logic through ``d_cosim`` with Icarus, and drive the command nets through transistor copies of its own output cells. A flag in the logic fails each of them if a pin or a command driver was ever x or z. ``startup_pins`` keeps the controller in transistors (design note "Controller as logic in the analog benches").
-     - ``signoff sim`` of the three benches at ss_cold on the same circuits, controller in transistors and as logic: the 30-sample unchopped spread is 2.881301 mV in both, every sample's offset is equal to six digits, the mux selection rows and the ATEST readings print the same figures, and the three benches took 7.7, 1.0 and 2.3 run minutes against 94.8, 17.2 and 14.5. ``tctl_forms`` at tt: both forms' command nets within 7.1e-17 V, 45 ns after each of the 32 TSCK edges.
+     - ``signoff sim`` of the three benches at ss_cold on the same circuits, controller in transistors and as logic: the 30-sample unchopped spread is 2.881301 mV in both, every sample's offset is equal to six digits, the mux selection rows and the ATEST readings print the same figures, and the three benches took 7.7, 1.0 and 2.3 run minutes against 94.8, 17.2 and 14.5. ``tctl_forms`` at tt: both forms' command nets within 7.1e-17 V, 45 ns after each of the 32 TSCK edges. The clean-clone CI run of commit 4d52581 passed every row of the three benches with their logic flags at 0 in every run, and took 22.4 minutes and 139.3 CPU minutes on 8 cores, against 40.4 and 245 for commit ea21f51; the three benches took 6.5 CPU minutes there against 98.4 (``doc/ci_profile.md``).
    * - E3
      - Chopping removes less than half of the spread: 1.63 mV sigma chopped against 2.88 mV held over 30 samples at ss_cold, and the worst untrimmed error rose to 3.87 mV.
      - major

@@ -39,7 +39,7 @@ TSCK, TSDI, RST_N -> lonchop_pulldown -> lonchop_tctl (key 0xA5) -> MUX_EN, SEL,
 | Bias | `spice/lonchop_bias.sp` | Flat mirrors from the 1 uA input, constant-gm core with start-up, bias test node |
 | Test mux | `spice/lonchop_mux.sp` | Decoder, break-before-make drivers, T-switches shunted when off, series res_high_po (and 1.7 kOhm more on the buffered path), MOS clamps |
 | Pull-downs | `spice/lonchop_pulldown.sp` | Poly resistors to VSS on RST_N, TSCK, TSDI and the four command nets |
-| Test controller | `rtl/lonchop_tctl.sv` | Frame shift register, bit counter, key compare and command register, routed by `flow/flow.sh`; its SPICE is written to `build/flow/lonchop_tctl.sp` |
+| Test controller | `rtl/lonchop_tctl.sv` | Frame shift register, bit counter, key compare and command register, routed by `flow/flow.sh`; its SPICE is written to `build/flow/lonchop_tctl.sp`, and its logic form for `d_cosim` (`flow/tctl_logic.py`) to `build/flow/lonchop_tctl_logic.sp` and `.vvp` |
 | Core | `spice/lonchop_core.sp` | The analog blocks wired, 3.6 pF at VREF, with the controller's four command nets as ports |
 | Top | `spice/lonchop.sp` | `lonchop_core`, the pull-downs and the controller, with the pins of the datasheet |
 | Model | `model/` | Output error and noise from block simulations (`model/equations.py`, `model/bench.py`) |
@@ -48,7 +48,7 @@ The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit ea21f51 (`.ci/run`, which runs `signoff run` on both configurations), and is the worst over the tt, ss_cold and ff_hot corners that the row runs at. The error amplifier is simulated from its extracted layout and every other block from its schematic. The noise and model rows come from the model, and the controller rows from its logic simulation and timing. The datasheet gives the conditions and the margin of each row.
+Every figure below is from the clean-clone CI run of commit 4d52581 (`.ci/run`, which runs `signoff run` on both configurations), and is the worst over the tt, ss_cold and ff_hot corners that the row runs at. The error amplifier is simulated from its extracted layout and every other block from its schematic. The noise and model rows come from the model, and the controller rows from its logic simulation and timing, but the comparison of its two forms, which is an ngspice run. The datasheet gives the conditions and the margin of each row.
 
 | Row | Condition | Figure | Limit | Status |
 |---|---|---|---|---|
@@ -57,10 +57,10 @@ Every figure below is from the clean-clone CI run of commit ea21f51 (`.ci/run`, 
 | Dropout | 10 mA, every corner and temperature, larger of static and chopped | 225.9 mV (ss_cold, -40 C, chopped) | 250 mV | met |
 | Phase margin | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 53.6 deg (ss_cold, 10 mA, 20 mOhm) | 50 deg | met |
 | Unity-gain frequency | the same | 0.859 MHz (tt) | 1 MHz | met |
-| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 0.49 mVpp (tt) | 3 mVpp | met |
+| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 0.50 mVpp (tt) | 3 mVpp | met |
 | Chopped VOUT error at 10 mA (project row) | 200 mOhm, no mismatch | 8.41 mV (ss_cold) | 10 mV | met |
 | ATEST leakage | ff_hot, mux off, ATEST at either rail | 5.9e-4 mV | 1 mV | met |
-| Quiescent current | tt, no load, chopping, VIN current | 86.7 uA | 100 uA | met |
+| Quiescent current | tt, no load, chopping, VIN current | 86.8 uA | 100 uA | met |
 | Start-up settling | 10 us VIN ramp | 21.3 us (ss_cold) | 100 us | met |
 | Driver swing, low and high | pass gate as load | 0.014 V and 0.012 V | 0.25 V | met |
 | Driver phase margin | 0.1 and 10 mA | 72.9 deg | 50 deg | met |
@@ -74,9 +74,11 @@ Every figure below is from the clean-clone CI run of commit ea21f51 (`.ci/run`, 
 | Controller bench | RTL and routed netlist, 4786 checks | 0 failures | 0 | met |
 | Controller reset | RTL and routed netlist in Icarus | 0 unknown outputs | 0 | met |
 | Controller flow | routed, slow and fast corners, 5% derate | 0 violations, least slack 0.197 ns (hold, fast) | 0, 0 ns | met |
-| Chopper held through the test mode | frame through the controller as logic, clock running after it | 4.5e-8 V of phase swing (ss_cold) | 0.16 V | met |
+| Chopper held through the test mode | frame through the controller as logic, clock running after it | 1.2e-7 V of phase swing (ff_hot) | 0.16 V | met |
 | Mux selection through the test mode | frames through the controller as logic for BT and FB, and for PG and VOUT, each followed by a wrong key | no wrong selection, mux off to 0.16 mV after the wrong key | 0 | met |
-| Command nets at power-up | 10 us VIN ramp, RST_N, TSCK and TSDI open | 1.8 mV (ff_hot) | 0.16 V | met |
+| Command nets at power-up | 10 us VIN ramp, RST_N, TSCK and TSDI open, controller in transistors | 1.8 mV (ff_hot) | 0.16 V | met |
+| Controller logic known | every run of the three benches with the controller as logic | no x or z on a pin or command driver | 0 | met |
+| Controller in both forms | one frame at tt, command nets 45 ns after each TSCK edge, transistors against logic | 7.1e-17 V | 0.16 V | met |
 
 ## Commands
 
@@ -93,7 +95,7 @@ Every figure below is from the clean-clone CI run of commit ea21f51 (`.ci/run`, 
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make ci_profile` | Prints the CPU time of each bench, check and fault from `build/signoff` after a run |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit ea21f51 took 40.4 minutes of wall time and 245 CPU minutes on 8 cores, and its longest simulation 8.4 minutes. That is more than the 30 minutes and 200 CPU minutes that CI aims at. The profile is in `doc/ci_profile.md`. The benches with the controller at gate level are the costliest, because every TSCK edge of a frame is solved with the whole IP.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit 4d52581, with an empty HOME, took 22.4 minutes of wall time and 139.3 CPU minutes on 8 cores, and its longest simulation 5.1 minutes (`startup_pins` at ff_hot), within CI's budget of 30 minutes, 200 CPU minutes and 10 minutes a simulation. It ended with SIGNOFF PASS for `lonchop_ea` and SIGNOFF OPEN for `lonchop`, whose only failing items stand in `signoff/pending`. The profile, and the CPU time that the work still to come may take, are in `doc/ci_profile.md`. The three benches that shift frames into the controller run it as logic, and only the power-up bench of the test pins solves its cells in transistors.
 
 ## Layout
 

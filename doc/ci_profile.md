@@ -1,53 +1,86 @@
 # CI profile
 
-The clean-clone CI run of commit ea21f51 (`bash .ci/run` in a fresh clone, with an empty HOME and `CI=true`, under `/usr/bin/time -v`, alone on the 8-core machine) passed with SIGNOFF PASS for `lonchop` and `lonchop_ea`. It took 40 min 22 s of wall time and 244.9 CPU minutes (14573 s of user and 123 s of system time). Its longest simulation took 8.4 minutes (`startup_pins` at ff_hot).
+The clean-clone CI run of commit 4d52581 (`bash .ci/run` in a fresh clone, with an empty HOME and `CI=true`, under `/usr/bin/time -v`, alone on the 8-core machine) ended with SIGNOFF OPEN for `lonchop`, whose only failing items are the two rows that stand in `signoff/pending` (`amplifier_pole` and `driver_pole`, which `loop_ac` does not print yet), and SIGNOFF PASS for `lonchop_ea`, and exited with 0. It took 22 min 26 s of wall time and 139.3 CPU minutes (8260 s of user and 97 s of system time). Its longest simulation took 5.1 minutes (`startup_pins` at ff_hot).
+
+CI's budget is 30 minutes of wall time and 200 CPU minutes on 8 cores, with no simulation over 10 minutes. The run is within all three.
 
 | Run | Wall time | CPU minutes | Longest simulation |
 |---|---|---|---|
-| Commit 2761e2c, before these changes | 53.5 min | about 417 for the spec group alone | 18.7 min (`iq`) |
+| Commit 2761e2c | 53.5 min | about 417 for the spec group alone | 18.7 min (`iq`) |
 | Commit 68eb16f, the five-frame `mux_select` (two other simulations shared the machine) | 44.8 min | 265 | 12.2 min (`mux_select`) |
 | Commit ea21f51 | 40.4 min | 245 | 8.4 min (`startup_pins`) |
+| Commit 81c48e8, the controller as logic in three benches | 29.5 min | 163.6 | 7.8 min (`startup_pins`) |
+| Commit c899af3, the two configurations side by side | 30.8 min | 177.6 | 8.4 min (`startup_pins`) |
+| Commit 4d52581, shorter `ea_gain` sweep and `startup_pins` window, `model`'s transient beside its block runs | 22.4 min | 139.3 | 5.1 min (`startup_pins`) |
 
-CI aims at 30 minutes of wall time and 200 CPU minutes on 8 cores. Neither is reached. On a 2-core machine the same run would take about two hours, at the edge of the 120 minutes in which a submission must land. The gate-level benches (`dc_error_unchopped`, `mux_select`, `startup_pins` and `atest_read`) take 121 of the 245 minutes, because every TSCK edge of a frame is solved with the whole IP, and each of the settings that cut their step count further made the controller miss the frame (design note "Cost of the gate-level benches").
+The controller as logic took the three benches that shift frames from 98.4 to 6.5 CPU minutes (design note "Controller as logic in the analog benches"). The last three changes shortened the chain of long runs at the end of the run, and changed no figure (design note "CI time after the controller became logic"). Running the two configurations side by side was slower and was backed out.
 
 ## Per bench
 
-You can print this table from a run's folder with `make ci_profile`, which reads every `*.log.cmd` under `build/signoff` and the log beside it. Every run is one single-threaded process, so its wall time is taken as its CPU time. A bench with a `post` script counts each script as a run of its own.
+You can print this table from a run's folder with `make ci_profile`, which reads every `*.log.cmd` under `build/signoff` and the log beside it. Every run is one single-threaded process, so its wall time is taken as its CPU time, except `model`, which runs a second ngspice process beside the first for about half its time. A bench with a `post` script counts each script as a run of its own. This is the table of the run of commit 4d52581:
 
 ```
 configuration  group    item                          runs  cpu min  longest min
-lonchop        spec     dc_error_unchopped              33     46.5          1.7
-lonchop        spec     mux_select                       6     39.4          6.9
-lonchop        spec     dropout                         18     33.5          4.1
-lonchop        spec     ripple                          33     22.7          0.9
-lonchop        spec     startup_pins                     3     22.5          8.4
-lonchop        spec     atest_read                       6     12.5          2.3
-lonchop        spec     startup                          6     12.4          4.2
-lonchop_ea     spec     ea_gain                          6     11.8          2.2
-lonchop        faults   divider_lower_string_short       8     11.7          4.7
-lonchop        spec     iq                               3      7.9          2.7
-lonchop        spec     chop_residual                    3      7.4          2.5
-lonchop        spec     model                            3      6.4          2.3
-lonchop        spec     load_step                        3      4.8          1.6
-lonchop        spec     regulation                       3      3.7          1.3
+lonchop        spec     dropout                         18     33.5          4.2
+lonchop        spec     ripple                          33     23.6          0.8
+lonchop        spec     startup_pins                     3     13.5          5.1
+lonchop        spec     startup                          6     12.5          4.2
+lonchop        spec     iq                               3      7.9          2.9
+lonchop        spec     chop_residual                    3      7.2          2.4
+lonchop        faults   divider_lower_string_short       8      6.4          2.5
+lonchop        spec     load_step                        3      5.7          2.0
+lonchop        spec     model                            3      5.0          1.7
+lonchop        spec     regulation                       3      4.1          1.5
+lonchop_ea     spec     ea_gain                          6      4.1          0.7
+lonchop        spec     dc_error_unchopped              33      3.3          0.1
 lonchop        spec     loop_ac                         72      2.0          0.1
-lonchop        spec     dc_error                        30      1.1          0.0
-lonchop        faults   demodulator_phases_swapped      35      1.1          0.4
-lonchop        spec     headroom                        12      0.5          0.0
-lonchop_ea     drc      -                                2      0.2          0.1
+lonchop        spec     atest_read                       6      1.9          0.5
+lonchop        spec     tctl_forms                       2      1.6          1.6
+lonchop        spec     mux_select                       6      1.3          0.3
+lonchop        faults   demodulator_phases_swapped      35      1.3          0.5
+lonchop        spec     dc_error                        30      1.3          0.1
+lonchop        spec     headroom                        12      0.5          0.1
+lonchop        spec     tbuf_ac                         18      0.2          0.0
 lonchop        spec     noise_model                      3      0.1          0.1
 lonchop        spec     atest_leak                       2      0.1          0.1
-lonchop        spec     tbuf_ac                         18      0.1          0.0
-lonchop        spec     buffer_ac                       12      0.1          0.0
+lonchop_ea     drc      -                                2      0.1          0.1
 lonchop_ea     faults   pair_drains_exchanged            4      0.1          0.0
+lonchop        spec     buffer_ac                       12      0.1          0.0
 lonchop        faults   key_bit_ignored                  3      0.0          0.0
-lonchop_ea     cells    lonchop_ea                       2      0.0          0.0
-lonchop        cells    lonchop_ea                       2      0.0          0.0
 lonchop        spec     controller_flow                  1      0.0          0.0
+lonchop        cells    lonchop_ea                       2      0.0          0.0
+lonchop_ea     cells    lonchop_ea                       2      0.0          0.0
 lonchop        spec     buffer_dc                        3      0.0          0.0
 lonchop        spec     controller_sim                   1      0.0          0.0
 lonchop        spec     controller_reset                 1      0.0          0.0
-total: 337 runs, 248.7 cpu min; longest run 8.4 min (build/signoff/lonchop/spec/startup_pins/ff_hot/run.log)
+total: 339 runs, 137.6 cpu min; longest run 5.1 min (build/signoff/lonchop/spec/startup_pins/ff_hot/run.log)
 ```
 
-The table sums to 248.7 minutes, above the 244.9 that `time` measured for the whole run with the flow and the unit tests, so a run's wall time overstates its CPU time by a few percent while every core is busy.
+The model's second process is not in the table (about 1.6 minutes a corner, so about 5 minutes in the spec group and 5 more in the fault), and the flow, the layout and the unit tests take about 1.5 minutes before the first simulation.
+
+## Where the wall time goes
+
+`signoff run` starts the spec group's runs in the order of the rows, the locked rows first, and runs the faults and then the next configuration after it. Counted from the end of the flow, in the run of commit 4d52581:
+
+| Minutes | Busy cores | Runs |
+|---|---|---|
+| 0 to 14 | 8 | the spec group |
+| 12.6 to 17.7 | 2 to 5 | `startup_pins` at three corners (4 to 5 minutes each), `tctl_forms` and the last spec runs |
+| 17.7 to 20.2 | 2 to 4 | the faults; `divider_lower_string_short` runs `model` at three corners, two at a time |
+| 20.2 to 21.1 | 6 | `lonchop_ea` |
+
+About 31 core-minutes are idle, all after minute 14. The run's end is set by the chain `startup_pins`, then the fault's model runs, then `ea_gain`, which no setting of `signoff run` overlaps.
+
+## Room for the work still to come
+
+Against the budget, the run leaves about 60 CPU minutes and 7.5 minutes of wall time. Three pieces of work still to come add runs, and each may take at most this much, measured as above on this machine:
+
+| Work | CPU minutes | Wall time | How it should fit |
+|---|---|---|---|
+| The loop's configuration `lonchop_loop` (`loop_ac` at the five crossings) and the slow-ramp start-up bench | 10 | 2 min | The configuration runs after the other two, so its wall time adds whole: `loop_ac` is about 0.03 minutes a run, about 3.5 minutes for the crossings' 120 runs. The slow ramp keeps the chopper static and each run under 1 minute |
+| The reference filter | 30 | 3.5 min | About 20 of it from the filter's counter and switches inside every regulator bench (a rise of about 15 % in the 105 CPU minutes of transients), about 10 for its own rows (hold current, operating point, start-up, stopped clock) |
+| The drawn pass device, divider, clock generator and driver | 15 | 2 min | Merged-finger extracted netlists in every regulator bench (about 10 % of the spec group), and the blocks' own layout checks |
+
+That leaves about 5 CPU minutes and no wall time spare. The wall time is the tighter limit: a new run of more than about 5 minutes, or a longer `startup_pins`, model or `ea_gain` run, lengthens the chain at the end. A new project row placed after `startup_command_low` runs in the idle part of the run. The largest benches, `dropout` (33.5) and `ripple` (23.6), are where time can still be won back.
+
+On a 2-core machine the same run would take about 70 minutes.

@@ -4,7 +4,7 @@ The signed-off corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors an
 
     signoff sim signoff/crossings/lonchop.toml headroom regulation startup buffer_dc buffer_ac tbuf_ac atest_leak clkgen --corner ss_hot,ff_cold,ff_hot_low,ff_hot_res_high,ss_cold_res_low --samples 0
 
-The crossings are defined in `signoff/crossings/lonchop.toml`, which CI does not run. The figures below come from that run on commit 08fc182, with the error amplifier extracted from its layout and every other block from its schematic, and without mismatch.
+The crossings are defined in `signoff/crossings/lonchop.toml`, which CI does not run. The figures below come from that run on commit 08fc182, with the error amplifier extracted from its layout and every other block from its schematic, and without mismatch. Commit 1b98588 then split the top level for the controller's logic form. A rerun of `make crossings` on the working tree that became commit c899af3 (its circuits and scripts, before its documents were written), whose circuits and crossing benches the later commits keep, printed every figure of the table alike. It took 5 min 55 s of wall time and 31.7 CPU minutes on 8 cores.
 
 | Crossing | Process | VIN | Temperature | Passives |
 |---|---|---|---|---|
