@@ -12,8 +12,9 @@ CI's budget is 30 minutes of wall time and 200 CPU minutes on 8 cores, with no s
 | Commit 81c48e8, the controller as logic in three benches | 29.5 min | 163.6 | 7.8 min (`startup_pins`) |
 | Commit c899af3, the two configurations side by side | 30.8 min | 177.6 | 8.4 min (`startup_pins`) |
 | Commit 4d52581, shorter `ea_gain` sweep and `startup_pins` window, `model`'s transient beside its block runs | 22.4 min | 139.3 | 5.1 min (`startup_pins`) |
+| Commit 7583876, documents only on top of 4d52581 | 23.1 min | 148.1 | 4.8 min (`startup`) |
 
-The controller as logic took the three benches that shift frames from 98.4 to 6.5 CPU minutes (design note "Controller as logic in the analog benches"). The last three changes shortened the chain of long runs at the end of the run, and changed no figure (design note "CI time after the controller became logic"). Running the two configurations side by side was slower and was backed out.
+The controller as logic took the three benches that shift frames from 98.4 to 6.5 CPU minutes (design note "Controller as logic in the analog benches"). The last three changes shortened the chain of long runs at the end of the run, and changed no figure (design note "CI time after the controller became logic"). Running the two configurations side by side was slower and was backed out. The runs of commits 4d52581 and 7583876 printed the same figures in every row, and their times differ by 3 % in wall time and 6 % in CPU time, which is how much two runs of the same work vary on this machine.
 
 ## Per bench
 
@@ -73,14 +74,14 @@ About 31 core-minutes are idle, all after minute 14. The run's end is set by the
 
 ## Room for the work still to come
 
-Against the budget, the run leaves about 60 CPU minutes and 7.5 minutes of wall time. Three pieces of work still to come add runs, and each may take at most this much, measured as above on this machine:
+Against the budget, the two runs leave 52 to 61 CPU minutes and 7 to 7.5 minutes of wall time. Three pieces of work still to come add runs, and each may take at most this much, measured as above on this machine:
 
 | Work | CPU minutes | Wall time | How it should fit |
 |---|---|---|---|
-| The loop's configuration `lonchop_loop` (`loop_ac` at the five crossings) and the slow-ramp start-up bench | 10 | 2 min | The configuration runs after the other two, so its wall time adds whole: `loop_ac` is about 0.03 minutes a run, about 3.5 minutes for the crossings' 120 runs. The slow ramp keeps the chopper static and each run under 1 minute |
-| The reference filter | 30 | 3.5 min | About 20 of it from the filter's counter and switches inside every regulator bench (a rise of about 15 % in the 105 CPU minutes of transients), about 10 for its own rows (hold current, operating point, start-up, stopped clock) |
-| The drawn pass device, divider, clock generator and driver | 15 | 2 min | Merged-finger extracted netlists in every regulator bench (about 10 % of the spec group), and the blocks' own layout checks |
+| The loop's configuration `lonchop_loop` (`loop_ac` at the five crossings) and the slow-ramp start-up bench | 10 | 2 min | The configuration runs after the other two, so its wall time adds whole: `loop_ac` takes about 0.03 CPU minutes a run, about 3.5 for the crossings' 120 runs. The slow ramp keeps the chopper static and each run under 1 minute |
+| The reference filter | 25 | 3 min | About 17 of it from the filter's counter and switches inside every regulator bench (a rise of about 16 % in the 105 CPU minutes of transients), about 8 for its own rows (hold current, operating point, start-up, stopped clock) |
+| The drawn pass device, divider, clock generator and driver | 13 | 2 min | Merged-finger extracted netlists in every regulator bench (about 10 % of the spec group), and the blocks' own layout checks |
 
-That leaves about 5 CPU minutes and no wall time spare. The wall time is the tighter limit: a new run of more than about 5 minutes, or a longer `startup_pins`, model or `ea_gain` run, lengthens the chain at the end. A new project row placed after `startup_command_low` runs in the idle part of the run. The largest benches, `dropout` (33.5) and `ripple` (23.6), are where time can still be won back.
+That is 48 CPU minutes and 7 minutes of wall time, which leaves about 4 CPU minutes spare against the slower of the two runs and no wall time. The wall time is the tighter limit: a new run of more than about 5 minutes, or a longer `startup_pins`, model or `ea_gain` run, lengthens the chain at the end. A new project row placed after `startup_command_low` runs in the idle part of the run. The largest benches, `dropout` (33.5) and `ripple` (23.6), are where time can still be won back.
 
-On a 2-core machine the same run would take about 70 minutes.
+On a 2-core machine the same run would take about 70 to 75 minutes.
