@@ -5,17 +5,13 @@ import argparse
 import re
 import sys
 
-from cdl_spice import cdl_lines, spice_name
+from cdl_spice import PORTS, NetlistError, cdl_lines, spice_name
 
 # Frame pins into the logic and command nets out of it, in vector order, as lonchop_pins names them
-PINS = {"rst_n": "RST_N", "tsck": "TSCK", "tsdi": "TSDI"}
-COMMANDS = {"mux_en": "MUX_EN", "sel[1]": "SEL1", "sel[0]": "SEL0", "chop_dis": "CHOP_DIS"}
+PINS = {port: PORTS[port] for port in ("rst_n", "tsck", "tsdi")}
+COMMANDS = {port: PORTS[port] for port in ("mux_en", "sel[1]", "sel[0]", "chop_dis")}
 SUPPLIES = {"VPWR": "VIN", "VPB": "VIN", "VGND": "VSS", "VNB": "VSS"}
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*$")
-
-
-class NetlistError(Exception):
-    pass
 
 
 def plain(name):

@@ -25,7 +25,7 @@ From minute 15 on, the machine was mostly idle, and the run's end was set by thr
 | 4 | `startup_pins` ends 2 us after the 10 us ramp instead of 5 us | `command_max_v` at tt, ss_cold and ff_hot: 1.61092, 1.62360 and 1.76948 mV, as before to the six printed digits, and every net's peak falls at the same instant, during the ramp (by 5.46 us). Analysis time at ff_hot 360 s, against 449 s in the CI run (which shared the machine) and 467 s alone | yes |
 | 5 | `model` runs its 10 us chopping transient in a second ngspice process beside its block simulations, which do not need it | Every figure that `model` prints at tt and ss_cold is the same as in the CI run of commit 81c48e8. Wall time at two corners side by side: 97 s, against 157 s for one corner before | yes |
 
-Attempts 3 to 5 change no check: every row keeps its corners, samples, loads and limits, and every figure they print is the same as before.
+Attempts 3 to 5 were run with `signoff sim signoff/lonchop_ea.toml ea_gain`, `signoff sim signoff/lonchop.toml startup_pins` and `signoff sim signoff/lonchop.toml model` at the corners named, on the schematic with the amplifier extracted, and compared with the clean-clone CI run of commit 81c48e8; attempt 2 with two copies of that run's ff_hot deck under ngspice alone. Attempts 3 to 5 change no check: every row keeps its corners, samples, loads and limits, and every figure they print is the same as before.
 
 ## Result
 
