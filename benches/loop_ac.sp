@@ -2,7 +2,7 @@ Lonchop loop gain by Tian's probe between VOUT and SENSE
 .include harness.inc
 .param iload=1e-3 esr=0.1 chop=0 chop_phase=0
 
-.save v(vout) v(vin) i(VPROBE) v(xdut.eo) v(xdut.fb) v(vref)
+.save v(vout) v(vin) i(VPROBE) v(xdut.eo) v(xdut.fb) v(vref) v(xdut.pg)
 .include branch.inc
 .control
 * operating point: regulation, EO headroom and the output branch's saturation margins
@@ -25,6 +25,7 @@ ac dec 20 10 100meg
 let v_volt = v(vout)
 let i_volt = i(VPROBE)
 let ea = v(xdut.eo)/(v(xdut.fb) - v(vref))
+let driver = v(xdut.pg)/v(xdut.eo)
 
 * current injection
 alterparam vac=0
@@ -39,8 +40,11 @@ let loop_re = real(loop)
 let loop_im = imag(loop)
 let ea_re = real(ac1.ea)
 let ea_im = imag(ac1.ea)
+let driver_re = real(ac1.driver)
+let driver_im = imag(ac1.driver)
 wrdata loop.txt loop_re loop_im
 wrdata ea.txt ea_re ea_im
+wrdata driver.txt driver_re driver_im
 echo "loop gain written"
 .endc
 .end

@@ -118,11 +118,20 @@ def report_buffer_loop(folder):
 
 
 def report_regulator_loop(folder):
-    freq = report_loop(folder)
+    freq, (loop_re, loop_im) = read_columns(folder / "loop.txt", 2)
+    crossing, margin = phase_margin(freq, loop_re + 1j * loop_im)
     ea_freq, (ea_re, ea_im) = read_columns(folder / "ea.txt", 2)
+    driver_freq, (driver_re, driver_im) = read_columns(folder / "driver.txt", 2)
     ea = ea_re + 1j * ea_im
+    amplifier_pole = pole_frequency(ea_freq, ea)
+    driver_pole = pole_frequency(driver_freq, driver_re + 1j * driver_im)
+    print(f"pm_deg = {margin:.4g}")
+    print(f"ugb_mhz = {crossing / 1e6:.4g}")
     print(f"ea_gain = {abs(ea[0]):.4g}")
-    print(f"eo_pole_mhz = {pole_frequency(ea_freq, ea) / 1e6:.4g}")
+    print(f"eo_pole_mhz = {amplifier_pole / 1e6:.4g}")
+    print(f"driver_pole_mhz = {driver_pole / 1e6:.4g}")
+    print(f"amplifier_pole_ratio = {amplifier_pole / crossing:.4g}")
+    print(f"driver_pole_ratio = {driver_pole / crossing:.4g}")
 
 
 def report_startup(folder):

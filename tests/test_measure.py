@@ -103,8 +103,10 @@ def test_loop_report(tmp_path, capsys):
     freq = np.logspace(1, 8, 141)
     loop = two_pole(freq, 1000, 1e2, 2e6)
     ea = 78 / (1 + 1j * freq / 8e6)
+    driver = two_pole(freq, 2, 5e6, 40e6)
     write(tmp_path / "loop.txt", zip(freq, loop.real, freq, loop.imag))
     write(tmp_path / "ea.txt", zip(freq, ea.real, freq, ea.imag))
+    write(tmp_path / "driver.txt", zip(freq, driver.real, freq, driver.imag))
     measure.report_regulator_loop(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     crossing, margin = exact_margin(1000, 1e2, 2e6)
@@ -112,6 +114,58 @@ def test_loop_report(tmp_path, capsys):
     assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.5)
     assert float(printed["ea_gain"]) == pytest.approx(78, rel=0.01)
     assert float(printed["eo_pole_mhz"]) == pytest.approx(8, rel=0.03)
+    assert float(printed["driver_pole_mhz"]) == pytest.approx(three_db(5e6, 40e6) / 1e6, rel=0.03)
+    assert float(printed["amplifier_pole_ratio"]) == pytest.approx(8e6 / crossing, rel=0.04)
+    assert float(printed["driver_pole_ratio"]) == pytest.approx(three_db(5e6, 40e6) / crossing, rel=0.04)
+
+
+def three_db(first, second):
+    """-3 dB point of two real poles: (1 + x^2/a^2)(1 + x^2/b^2) = 2 solved for x^2."""
+    a, b = first**2, second**2
+    square = (-(a + b) + math.sqrt((a + b) ** 2 + 4 * a * b)) / 2
+    return math.sqrt(square)
+
+
+@pytest.mark.parametrize("first, second", [(3e6, 30e6), (30e6, 3e6), (4e6, 6e6), (6e6, 4e6)])
+def test_pole_frequency_two_poles_either_order(first, second):
+    freq = np.logspace(4, 9, 201)
+    found = measure.pole_frequency(freq, two_pole(freq, 60, first, second))
+    assert found == pytest.approx(three_db(first, second), rel=0.02)
+    assert found < min(first, second)
+
+
+def test_pole_ratios_follow_their_own_transfer(tmp_path, capsys):
+    freq = np.logspace(1, 8, 141)
+    loop = two_pole(freq, 8000, 1e2, 20e6)
+    slow = 60 / (1 + 1j * freq / 2e6)
+    fast = 2 / (1 + 1j * freq / 9e6)
+    write(tmp_path / "loop.txt", zip(freq, loop.real, freq, loop.imag))
+    write(tmp_path / "ea.txt", zip(freq, slow.real, freq, slow.imag))
+    write(tmp_path / "driver.txt", zip(freq, fast.real, freq, fast.imag))
+    measure.report_regulator_loop(tmp_path)
+    first = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    write(tmp_path / "ea.txt", zip(freq, fast.real * 30, freq, fast.imag * 30))
+    write(tmp_path / "driver.txt", zip(freq, slow.real / 30, freq, slow.imag / 30))
+    measure.report_regulator_loop(tmp_path)
+    second = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(first["amplifier_pole_ratio"]) < 3 < float(first["driver_pole_ratio"])
+    assert float(second["driver_pole_ratio"]) < 3 < float(second["amplifier_pole_ratio"])
+    assert float(first["amplifier_pole_ratio"]) == pytest.approx(float(second["driver_pole_ratio"]), rel=0.01)
+
+
+def test_pole_ratio_fails_without_a_3db_fall(tmp_path):
+    freq = np.logspace(1, 8, 141)
+    loop = two_pole(freq, 1000, 1e2, 2e6)
+    ea = 78 / (1 + 1j * freq / 8e6)
+    flat = 2 * (1 + 1j * freq / 1e9) / (1 + 1j * freq / 1.2e9)
+    write(tmp_path / "loop.txt", zip(freq, loop.real, freq, loop.imag))
+    write(tmp_path / "ea.txt", zip(freq, ea.real, freq, ea.imag))
+    write(tmp_path / "driver.txt", zip(freq, flat.real, freq, flat.imag))
+    with pytest.raises(measure.MeasureError):
+        measure.report_regulator_loop(tmp_path)
+    (tmp_path / "driver.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.report_regulator_loop(tmp_path)
 
 
 def test_missing_and_garbled_input(tmp_path):
