@@ -17,7 +17,7 @@ ea_open:
 
 # Run each block's shortest bench once at the corner crossings, outside CI
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ff_hot_res_high,ss_cold_res_low
-CROSSING_BENCHES := headroom regulation startup buffer_dc buffer_ac tbuf_ac atest_leak clkgen
+CROSSING_BENCHES := headroom regulation startup startup_slow loop_ac ripple buffer_dc buffer_ac tbuf_ac atest_leak clkgen
 crossings:
 	mkdir -p build
 	signoff sim signoff/crossings/lonchop.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(shell nproc) --out build/crossings 2>&1 | tee build/crossings.log

@@ -8,7 +8,11 @@ RLOAD vout 0 1.2k
 .save v(vout)
 * VOUT stays within 0.1 mV of its final value from 25 us to 120 us at ss_cold, so the run ends at
 * 40 us. A VOUT still outside the band at the end fails the measure.
-.tran 1n 40u 0 2n
+* reltol 1e-3 and a 5 ns step limit take the run from about 84000 to 28000 time points; against reltol 1e-4
+* and 2 ns they gave the same settling time and overshoot within 0.4 mV at tt, ss_cold and ff_hot (design
+* note "Start-up overshoot from the divider's lag").
+.option reltol=1e-3
+.tran 1n 40u 0 5n
 .control
 run
 wrdata startup.txt v(vout)

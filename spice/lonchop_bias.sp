@@ -3,24 +3,31 @@
 
 * flat reference from the 1 uA input
 * long L for mirror accuracy and output resistance
+* The PMOS diode and each of its copies are two equal units, so the ratios and the binned models hold and the
+* diode needs about 35 mV less V_SG than one unit would (1.25 V at ss_cold), which lets the bias start lower in VIN.
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1 PREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP0 PREF PREF VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP0A PREF PREF VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP0B PREF PREF VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replica sink, 2.5 uA
 * 1 mA times the replica's 2 um over the pass device's 640 um is 3.125 uA. The V_R network in lonchop_drv draws
-* the rest from the replica node, 0.7 uA at tt (0.3 uA at ss_cold, 1.3 uA at ff_hot).
+* the rest from the replica node, about 0.6 uA at tt (0.3 uA at ss_cold, 0.9 uA at ff_hot).
 XMN2 EA_REP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* NMOS cascode bias, 4 uA
-* At 2 uA the EA's NMOS mirror left saturation at ff_hot, where its own current rises to 4 uA. Doubling INB
-* lifts the mirror's V_DS by about 0.15 V.
-XMP1 EA_NB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* NMOS cascode bias, 5 uA
+* At 2 uA the EA's NMOS mirror left saturation at ff_hot, where its own current rises to 4 uA; 4 uA lifted
+* its V_DS by about 0.15 V, and 5 uA keeps it in saturation over the ff_hot mismatch samples of the ripple
+* bench.
+XMP1A EA_NB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP1B EA_NB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * flat sources, 2 uA each
-XMP2 BUF_IB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2A BUF_IB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2B BUF_IB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the test buffer's copy carries nothing while that buffer is disabled
-XMP3 TBUF_IB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP3A TBUF_IB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP3B TBUF_IB PREF VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * constant-gm core
 * lvt in weak inversion like the error amplifier's pair, so gm_in follows 1/R_B
@@ -43,15 +50,21 @@ XRB4 RB3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=37
 XMC3 PCORE PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC4 NCORE PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* core start-up
-* a 50 nA trickle charges SUP; once NCORE rises, XMS2 (four times the core diode's W/L) pulls it low and XMS3 lets go
-XMS1 SUP PREF VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMS2 SUP NCORE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMS3 PCORE SUP NCORE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* core start-up, released by the core's current
+* XMS1 copies the core's PMOS current at 0.20 (0.21 at ss_cold) and XMS2 sinks 0.16 of IBIAS (0.14 at ss_cold,
+* 0.18 at ff_hot), so SUP rises once the core carries 0.8 uA at tt, 0.66 uA at ss_cold and 0.91 uA at ff_hot: 40,
+* 45 and 33 % of the core's own current there. Below that SUP is low and XMS3 feeds NCORE from VIN.
+* Running, SUP sits 50 mV below VIN and XMS2's 0.17 uA is the start-up's whole current.
+* The former start-up tied PCORE to NCORE until an lvt sense device on NCORE pulled SUP low; at -40 C that
+* held the core below its current, and VOUT out of its band, up to VIN = 1.59 V.
+XMS1 SUP PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 SUP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS3 NCORE SUP VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * constant-gm outputs
 * EA tail, 1.35 units sourced into the amplifier's 6:1 mirror
-* 2.7 uA holds the loop's unity gain near 0.87 MHz at tt, 10 mA and 200 mOhm
+* 2.7 uA sets the pair's gm and with it the amplifier's gain, 88 at tt, where the loop crosses at 0.63 MHz at
+* 10 mA and 200 mOhm
 XMT1 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 EA_TAIL PCORE VIN VIN sky130_fd_pr__pfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
 * folding bias, 2.67 units sunk

@@ -24,7 +24,7 @@ XDRV VIN VSS EO PG PG VR BUF_IB EA_REP lonchop_drv
 XPASS VIN VSS PG VOUT lonchop_pass
 
 * feedback
-XDIV SENSE FB VSS lonchop_div
+XDIV SENSE FB VSS VREF VIN lonchop_div
 
 * biasing
 XBIAS VIN VSS IBIAS EA_TAIL EA_PB EA_NB EA_REP BUF_IB TBUF_IB BT lonchop_bias

@@ -47,9 +47,11 @@ XM23 PG IB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=2.9 as=3.19 pd=25.8
 XR1 x cz VSS sky130_fd_pr__res_high_po w=0.35 l=40
 XC1 cz PG sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* feedback network, PG = EO + (EO - VIN/2)
-* Each arm of the VIN/2 divider is ten 60 um units (0.61 MOhm at tt), so R1 is 0.30 MOhm and the feedback
-* resistor R2 is five units. The divider draws 1.5 uA at tt.
+* feedback network, PG = 2.04 EO - 0.417 VIN
+* The VIN divider is twelve 60 um units over eight (61 kOhm a unit at tt), so R1 is 4.8 units (0.29 MOhm) and
+* the feedback resistor R2 five units. With the pass gate at VIN this leaves VIN - EO = 0.305 VIN, 88 mV more than
+* an even divider at 1.6 V, for the amplifier's output cascode when hot.
+* The divider draws 1.5 uA at tt.
 XRUP0 VIN up1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRUP1 up1 up2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRUP2 up2 up3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
@@ -59,7 +61,9 @@ XRUP5 up5 up6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRUP6 up6 up7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRUP7 up7 up8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRUP8 up8 up9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRUP9 up9 inn VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP9 up9 up10 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP10 up10 up11 VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRUP11 up11 inn VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRDN0 inn dn1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRDN1 dn1 dn2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRDN2 dn2 dn3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
@@ -67,9 +71,7 @@ XRDN3 dn3 dn4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRDN4 dn4 dn5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRDN5 dn5 dn6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRDN6 dn6 dn7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRDN7 dn7 dn8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRDN8 dn8 dn9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRDN9 dn9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XRDN7 dn7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRFB0 PGF fb1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRFB1 fb1 fb2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XRFB2 fb2 fb3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
@@ -79,41 +81,39 @@ XRFB4 fb4 inn VSS sky130_fd_pr__res_high_po w=0.35 l=60
 * driver's phase margin at ff_hot, 10 mA, from 59 to 73 deg and costs the regulator's loop 3 deg.
 XCFF PGF inn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* EO load
-* 0.13 pF puts the EO pole near 3 MHz. It trims the loop's unity gain at 200 mOhm by about 4 % and
-* halves the 10 MHz chopping ripple on EO, at a cost of 10 deg of phase margin at 20 mOhm.
-XCEO EO VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-
 * replica of the pass device
-* two fingers of the pass device's 1 um at its 1 mA density, 3.125 uA with the V_R network's share
+* two fingers of the pass device's 1 um, run near its 1 mA density (3.125 uA) by the 2.5 uA sink and the V_R
+* network's share
 XMREP IREP IREP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* V_R network, V_REP = VR + (VR - VIN/2)
-* A copy of the feedback network, so that EO = VR puts PG at the replica's gate voltage. Its 155 kOhm Thevenin
-* resistance is in series with R_EA in the amplifier's gain.
-XRVUP0 VIN vup1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVUP1 vup1 vup2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVUP2 vup2 vup3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVUP3 vup3 vup4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVUP4 vup4 vup5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVUP5 vup5 vup6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVUP6 vup6 vup7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVUP7 vup7 vup8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVUP8 vup8 vup9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVUP9 vup9 VR VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVDN0 VR vdn1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVDN1 vdn1 vdn2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVDN2 vdn2 vdn3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVDN3 vdn3 vdn4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVDN4 vdn4 vdn5 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVDN5 vdn5 vdn6 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVDN6 vdn6 vdn7 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVDN7 vdn7 vdn8 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVDN8 vdn8 vdn9 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVDN9 vdn9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVFB0 IREP vfb1 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVFB1 vfb1 vfb2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVFB2 vfb2 vfb3 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVFB3 vfb3 vfb4 VSS sky130_fd_pr__res_high_po w=0.35 l=60
-XRVFB4 vfb4 VR VSS sky130_fd_pr__res_high_po w=0.35 l=60
+* V_R network, V_REP = 2.04 VR - 0.417 VIN
+* The feedback network with every unit 1.75 times longer, so that EO = VR still puts PG at the replica's gate
+* voltage. Its Thevenin resistance at VR, 0.26 MOhm at tt against 0.15 MOhm for a plain copy, is in series with
+* R_EA in the amplifier's gain: 88 at tt, which holds the chopped 10 mA error within 8.4 mV at ss_hot. The
+* divider's lag keeps the crossing within 0.87 MHz at ff_cold.
+XRVUP0 VIN vup1 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP1 vup1 vup2 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP2 vup2 vup3 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP3 vup3 vup4 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP4 vup4 vup5 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP5 vup5 vup6 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP6 vup6 vup7 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP7 vup7 vup8 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP8 vup8 vup9 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP9 vup9 vup10 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP10 vup10 vup11 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVUP11 vup11 VR VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVDN0 VR vdn1 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVDN1 vdn1 vdn2 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVDN2 vdn2 vdn3 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVDN3 vdn3 vdn4 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVDN4 vdn4 vdn5 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVDN5 vdn5 vdn6 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVDN6 vdn6 vdn7 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVDN7 vdn7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVFB0 IREP vfb1 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVFB1 vfb1 vfb2 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVFB2 vfb2 vfb3 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVFB3 vfb3 vfb4 VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRVFB4 vfb4 VR VSS sky130_fd_pr__res_high_po w=0.35 l=105
 .ends lonchop_drv

@@ -55,3 +55,16 @@ def test_garbled_values_fail(tmp_path):
         tables.read_values(write(tmp_path, "row,where,value,unit\nerror,tt,n/a,mV\n"))
     with pytest.raises(tables.TableError):
         tables.read_values(write(tmp_path, "name;value\nerror;1\n"))
+
+
+def test_loop_table_spans_the_crossings(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\n"
+                 "margin,tt iload=0.01,70,deg,extracted\n"
+                 "margin,ff_cold iload=0.01,58,deg,extracted\n"
+                 "margin,ff_cold iload=0.0001,61,deg,extracted\n"
+                 "error,ss_hot,7.0,mV,extracted\n")
+    values = tables.read_values(path)
+    loop = tables.table(ROWS, values, "regulator", ["tt", "ff_cold"], ["margin"]).splitlines()
+    assert loop[0] == "| Row | Condition | tt | ff_cold | Unit | Limit |"
+    assert "| margin | margin | 70 | 58 | deg | at least 50 |" in loop
+    assert not any(line.startswith("| error") for line in loop)

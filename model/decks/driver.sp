@@ -17,7 +17,8 @@ XDRV vin 0 eo pg pg vr buf_ib ea_rep lonchop_drv
 
 * pass device into VOUT held at 1.2 V, loaded by the divider and the 1 mA load
 XPASS vin 0 pg vout lonchop_pass
-XDIV vout fb 0 lonchop_div
+* REF tied to FB: the lag switch leaves the divider's REF pin open once VIN is up
+XDIV vout fb 0 fb vin lonchop_div
 VOUT vout 0 1.2
 ILOAD vout 0 {iload}
 

@@ -12,12 +12,12 @@ VREF --Rs-->| CH1 (gates, equalized in the dead time) -> nfet_01v8_lvt pair ->  
 FB -------->| folding nodes -> CH2 -> PMOS cascodes -> NMOS mirror -> EO, R_EA to VR |
             +--------------------------------------+----------------------------------+
                                                    | EO                 ^ VR
-                  lonchop_drv: PG = EO + (EO - VIN/2), and VR from a pass-device replica
-                                    at its 1 mA density through a copy of the same network
+                  lonchop_drv: PG = 2.04 EO - 0.417 VIN, and VR from a pass-device replica
+                                    at its 1 mA density through a scaled copy of that network
                                                    | PG
 VIN --------------------------------- lonchop_pass (640 um pfet_01v8_lvt, L 0.35) --- VOUT
                                                                                     |
-FB <------ lonchop_div (res_high_po, 1:1) <---- SENSE <-----------------------------+
+FB <------ lonchop_div (res_high_po 1:1, MIM lag) <---- SENSE <---------------------+
 CLK -Rs-> lonchop_clkgen -> P1/P2 and complements to CH1 and CH2; CHOP_DIS holds P1
 IBIAS --> lonchop_bias -> constant-gm core for the EA, flat mirrors, bias test node BT
 VOUT ------------------------------- T-switch ---------+
@@ -31,12 +31,12 @@ TSCK, TSDI, RST_N -> lonchop_pulldown -> lonchop_tctl (key 0xA5) -> MUX_EN, SEL,
 | Block | File | Content |
 |---|---|---|
 | Error amplifier | `spice/lonchop_ea.sp` | Input chopper with a gate equalizer, lvt pair in weak inversion, PMOS folding sources, current-mode demodulator, PMOS cascodes, NMOS cascode mirror, R_EA to VR |
-| Pass-gate driver | `spice/lonchop_drv.sp` | Two-stage amplifier with a gain of two about VIN/2, the pass-device replica and the VR network |
+| Pass-gate driver | `spice/lonchop_drv.sp` | Two-stage amplifier with a gain of 2.04 about 0.2 VIN, the pass-device replica and the VR network |
 | Clock generator | `spice/lonchop_clkgen.sp` | Input gate, cross-coupled NORs with RC-delayed pull-ups for 1.2 to 2.4 ns of dead time, CHOP_DIS holds P1 |
 | Test buffer | `spice/lonchop_buf.sp` | Two-stage Miller amplifier with complementary lvt input pairs, EN powers it down |
 | Pass device | `spice/lonchop_pass.sp` | 640 um pfet_01v8_lvt in 1 um fingers, and a leakage bleeder for ff_hot |
-| Divider | `spice/lonchop_div.sp` | Two strings of ten 2.85 x 70 um res_high_po segments, 3.6 pF across each |
-| Bias | `spice/lonchop_bias.sp` | Flat mirrors from the 1 uA input, constant-gm core with start-up, bias test node |
+| Divider | `spice/lonchop_div.sp` | Two strings of ten 2.85 x 70 um res_high_po segments, 10.9 pF across each, and 21.8 pF more on FB for a lag in the ratio, held at REF through the start-up and switched onto FB by an RC timer on VIN |
+| Bias | `spice/lonchop_bias.sp` | Flat mirrors from the 1 uA input, constant-gm core with a start-up released by the core's current, bias test node |
 | Test mux | `spice/lonchop_mux.sp` | Decoder, break-before-make drivers, T-switches shunted when off, series res_high_po (and 1.7 kOhm more on the buffered path), MOS clamps |
 | Pull-downs | `spice/lonchop_pulldown.sp` | Poly resistors to VSS on RST_N, TSCK, TSDI and the four command nets |
 | Test controller | `rtl/lonchop_tctl.sv` | Frame shift register, bit counter, key compare and command register, routed by `flow/flow.sh`; its SPICE is written to `build/flow/lonchop_tctl.sp`, and its logic form for `d_cosim` (`flow/tctl_logic.py`) to `build/flow/lonchop_tctl_logic.sp` and `.vvp` |
