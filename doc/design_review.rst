@@ -275,7 +275,7 @@ The design was reviewed again once every row of the specification but the refere
 Review of the margin and CI work
 --------------------------------
 
-The margin and CI work was reviewed on commit 1ccb247, from a clean-clone CI run, the changed netlists and a deck of the review that measured the loop's poles at every load and ESR. Rows E1, E3, E5 and E6 belong to later work and stay open until their covering runs are made.
+The margin and CI work was reviewed on commit 1ccb247, from a clean-clone CI run, the changed netlists and a deck of the review that measured the loop's poles at every load and ESR. Rows E1, E3, E5 and E6 belonged to later work; E1, E5 and E6 are closed by the runs given, and E3 stays open.
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +290,7 @@ The margin and CI work was reviewed on commit 1ccb247, from a clean-clone CI run
      - The 0.13 pF capacitor at EO lowered the crossing at 200 mOhm by moving the EO pole next to it: 2.007 MHz against 0.819 MHz at ss_cold, 10 mA (2.45 times), and the phase margin at ss_cold, 10 mA, 20 mOhm fell from 68.3 to 53.6 deg.
      - blocking
      - Rows ``amplifier_pole`` and ``driver_pole`` hold each pole at least three times above the crossing. XCEO goes, and A gm_pass sets the crossing.
-     - Open: ``loop_ac`` does not print the two ratios yet, and both rows stand in ``signoff/pending``.
+     - The clean-clone CI run of commit 3a4ba28, XCEO removed and the crossing set by a lag in the divider's ratio (design note "Loop crossing over the whole range"): ``amplifier_pole`` least 5.38 and ``driver_pole`` least 5.32 (ss_cold, 10 mA, 200 mOhm) at the three corners, and 5.14 and 5.07 (ff_hot_res_high, 10 mA, 200 mOhm) in ``lonchop_loop``; phase margin least 63.8 deg at the corners (ff_hot, 10 mA, 20 mOhm) and 62.1 deg at the crossings (ff_hot_res_high). Closed.
    * - E2
      - Half of CI was spent solving the controller's cells in transistors at every TSCK edge: the four benches with the controller took 121 of the 245 CPU minutes of the clean-clone run of commit ea21f51.
      - major
@@ -310,12 +310,12 @@ The margin and CI work was reviewed on commit 1ccb247, from a clean-clone CI run
      - At ff_cold, 10 mA, the loop crosses at 1.21 MHz at 200 mOhm and 1.014 MHz at 20 mOhm, over the 1 MHz limit, and ff_hot_res_high has 51.5 deg with its EO pole at 2.30 times the crossing.
      - blocking
      - Configuration ``lonchop_loop`` runs ``loop_ac`` at the five crossings, and the loop is designed to the whole spread of A gm_pass.
-     - Open: ``lonchop_loop`` stands in ``signoff/pending``.
+     - The clean-clone CI run of commit 3a4ba28 signs ``lonchop_loop`` off: the largest crossing is 0.864 MHz (ff_cold, 10 mA, 200 mOhm) and the least 10 mA crossing 0.412 MHz (ss_hot), the least phase margin 62.1 deg and the least pole ratios 5.14 and 5.07 (ff_hot_res_high). The chopped 10 mA error of ``ripple`` is 6.23 mV at ss_cold in that run and 8.35 mV at ss_hot in the corner-crossing run of the same commit. Closed.
    * - E6
      - On a 500 us VIN ramp the bias core is released only at 1.59 V at ss_cold and 1.596 V at ss_cold_res_low, because its start-up waits for NCORE to pass an lvt threshold.
      - blocking
      - A start-up release that senses the core's current, and PMOS diodes with less overdrive.
-     - Open.
+     - Bench ``startup_slow`` (VIN and the bias ramped over 4 ms, chopper static) with the project rows ``startup_release`` and ``startup_release_samples``. In the clean-clone CI run of commit 3a4ba28 VOUT enters its band at 1.211 V at ss_cold (1.220 V at worst over 10 samples), and in the corner-crossing run of the same commit at 1.216 V at ss_cold_res_low (design note "Bias core released late on a slow supply ramp"). Closed.
 
 Review of the reference filter and drawn-core plan
 --------------------------------------------------

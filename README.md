@@ -48,33 +48,35 @@ The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 4d52581 (`.ci/run`, which runs `signoff run` on both configurations), and is the worst over the tt, ss_cold and ff_hot corners that the row runs at. The error amplifier is simulated from its extracted layout and every other block from its schematic. The noise and model rows come from the model, and the controller rows from its logic simulation and timing, but the comparison of its two forms, which is an ngspice run. The datasheet gives the conditions and the margin of each row.
+Every figure below is from the clean-clone CI run of commit 3a4ba28 (`.ci/run`, which runs `signoff run` on the three configurations), and is the worst over the tt, ss_cold and ff_hot corners that the row runs at, or over those and the five corner crossings where the row says eight corners. The error amplifier is simulated from its extracted layout and every other block from its schematic. The noise and model rows come from the model, and the controller rows from its logic simulation and timing, but the comparison of its two forms, which is an ngspice run. The datasheet gives the conditions and the margin of each row.
 
 | Row | Condition | Figure | Limit | Status |
 |---|---|---|---|---|
-| Mean VOUT error | 1 mA, chopping, every corner | 1.11 mV (ff_hot) | 10 mV | met |
-| Untrimmed error | 1 mA, ss_cold, worst of 30 samples | 3.87 mV | 10 mV | met |
-| Dropout | 10 mA, every corner and temperature, larger of static and chopped | 225.9 mV (ss_cold, -40 C, chopped) | 250 mV | met |
-| Phase margin | 0.1 to 10 mA, 20 and 200 mOhm, both phases | 53.6 deg (ss_cold, 10 mA, 20 mOhm) | 50 deg | met |
-| Unity-gain frequency | the same | 0.859 MHz (tt) | 1 MHz | met |
-| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 0.50 mVpp (tt) | 3 mVpp | met |
-| Chopped VOUT error at 10 mA (project row) | 200 mOhm, no mismatch | 8.41 mV (ss_cold) | 10 mV | met |
+| Mean VOUT error | 1 mA, chopping, every corner | 0.38 mV (ff_hot) | 10 mV | met |
+| Untrimmed error | 1 mA, ss_cold, worst of 30 samples | 3.37 mV | 10 mV | met |
+| Dropout | 10 mA, every corner and temperature, larger of static and chopped | 217.1 mV (ss_cold, -40 C, chopped) | 250 mV | met |
+| Phase margin | 0.1 to 10 mA, 20 and 200 mOhm, both phases, eight corners | 62.1 deg (ff_hot_res_high, 10 mA, 20 mOhm) | 50 deg | met |
+| Unity-gain frequency | the same | 0.864 MHz (ff_cold, 10 mA) | 1 MHz | met |
+| EO and driver poles over the crossing | the same | 5.14 and 5.07 (ff_hot_res_high, 10 mA) | 3 | met |
+| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 1.17 mVpp (ss_cold) | 3 mVpp | met |
+| Chopped VOUT error at 10 mA (project row) | 200 mOhm, no mismatch | 6.23 mV (ss_cold) | 10 mV | met |
 | ATEST leakage | ff_hot, mux off, ATEST at either rail | 5.9e-4 mV | 1 mV | met |
-| Quiescent current | tt, no load, chopping, VIN current | 86.8 uA | 100 uA | met |
-| Start-up settling | 10 us VIN ramp | 21.3 us (ss_cold) | 100 us | met |
-| Driver swing, low and high | pass gate as load | 0.014 V and 0.012 V | 0.25 V | met |
-| Driver phase margin | 0.1 and 10 mA | 72.9 deg | 50 deg | met |
-| Amplifier gain, extracted | static phases, alone, `lonchop_ea.toml` | 35.89 dB (ss_cold) | 34 dB | met |
-| Spread, chopped and held | ss_cold, sigma of 30, held through the test mode | 1.63 and 2.88 mV | ratio above 1 | met (1.77) |
-| Undershoot (stretch) | 0.1 to 10 mA, 1 us edge | 11.4 mV (ss_cold) | 50 mV | met |
+| Quiescent current | tt, no load, chopping, VIN current | 86.3 uA | 100 uA | met |
+| Start-up settling | 10 us VIN ramp | 20.0 us (ss_cold) | 100 us | met |
+| Slow-ramp release (project row) | 4 ms ramp, chopper static, ss_cold also over 10 samples | 1.220 V (ss_cold sample 3) | 1.6 V | met |
+| Driver swing, low and high | pass gate as load | 0.011 V and 0.009 V | 0.25 V | met |
+| Driver phase margin | 0.1 and 10 mA | 74.2 deg | 50 deg | met |
+| Amplifier gain, extracted | static phases, alone, `lonchop_ea.toml` | 38.45 dB (ss_cold) | 34 dB | met |
+| Spread, chopped and held | ss_cold, sigma of 30, held through the test mode | 1.58 and 2.82 mV | ratio above 1 | met (1.79) |
+| Undershoot (stretch) | 0.1 to 10 mA, 1 us edge | 11.9 mV (ss_cold) | 50 mV | met |
 | ATEST reading of VOUT (stretch) | 20 us, 1 MOhm and 50 pF | 1.19 mV (ss_cold) | 2 mV | met |
 | Buffered ATEST reading (stretch) | FB, pass gate, bias node, tt | 5.11 mV (pass gate) | 2 mV | missed |
-| Noise (model, estimate) | 10 mA, 10 Hz to 100 kHz, chopper static, pair flicker removed | 41.3 uVrms (tt) | 60 uVrms | met |
-| Model agreement | 1 mA, model against transistors | 0.0050 mV (ff_hot) | 1 mV | met |
+| Noise (model, estimate) | 10 mA, 10 Hz to 100 kHz, chopper static, pair flicker removed | 44.2 uVrms (tt) | 60 uVrms | met |
+| Model agreement | 1 mA, model against transistors | 0.00063 mV (ff_hot) | 1 mV | met |
 | Controller bench | RTL and routed netlist, 4786 checks | 0 failures | 0 | met |
 | Controller reset | RTL and routed netlist in Icarus | 0 unknown outputs | 0 | met |
 | Controller flow | routed, slow and fast corners, 5% derate | 0 violations, least slack 0.197 ns (hold, fast) | 0, 0 ns | met |
-| Chopper held through the test mode | frame through the controller as logic, clock running after it | 1.2e-7 V of phase swing (ff_hot) | 0.16 V | met |
+| Chopper held through the test mode | frame through the controller as logic, clock running after it | 1.0e-7 V of phase swing (ff_hot) | 0.16 V | met |
 | Mux selection through the test mode | frames through the controller as logic for BT and FB, and for PG and VOUT, each followed by a wrong key | no wrong selection, mux off to 0.16 mV after the wrong key | 0 | met |
 | Command nets at power-up | 10 us VIN ramp, RST_N, TSCK and TSDI open, controller in transistors | 1.8 mV (ff_hot) | 0.16 V | met |
 | Controller logic known | every run of the three benches with the controller as logic | no x or z on a pin or command driver | 0 | met |
@@ -95,7 +97,7 @@ Every figure below is from the clean-clone CI run of commit 4d52581 (`.ci/run`, 
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make ci_profile` | Prints the CPU time of each bench, check and fault from `build/signoff` after a run |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit 4d52581, with an empty HOME, took 22.4 minutes of wall time and 139.3 CPU minutes on 8 cores, and its longest simulation 5.1 minutes (`startup_pins` at ff_hot), within CI's budget of 30 minutes, 200 CPU minutes and 10 minutes a simulation. It ended with SIGNOFF PASS for `lonchop_ea` and SIGNOFF OPEN for `lonchop`, whose only failing items stand in `signoff/pending`. The profile, and the CPU time that the work still to come may take, are in `doc/ci_profile.md`. The three benches that shift frames into the controller run it as logic, and only the power-up bench of the test pins solves its cells in transistors.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit 3a4ba28, with an empty HOME, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 59.3 minutes of wall time and 373 CPU minutes on 8 cores, and its longest simulation 13.7 minutes (`startup_pins` at ff_hot), over CI's budget of 30 minutes, 200 CPU minutes and 10 minutes a simulation, and `signoff/pending` lists that. The same work took 22.4 minutes and 139.3 CPU minutes at commit 4d52581 on a faster machine: this one runs the same ripple bench in 2.34 times the CPU time. The profile, and the CPU time that the work still to come may take, are in `doc/ci_profile.md`. The three benches that shift frames into the controller run it as logic, and only the power-up bench of the test pins solves its cells in transistors.
 
 ## Layout
 

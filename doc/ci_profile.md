@@ -2,7 +2,20 @@
 
 The clean-clone CI run of commit 4d52581 (`bash .ci/run` in a fresh clone, with an empty HOME and `CI=true`, under `/usr/bin/time -v`, alone on the 8-core machine) ended with SIGNOFF OPEN for `lonchop`, whose only failing items are the two rows that stand in `signoff/pending` (`amplifier_pole` and `driver_pole`, which `loop_ac` does not print yet), and SIGNOFF PASS for `lonchop_ea`, and exited with 0. It took 22 min 26 s of wall time and 139.3 CPU minutes (8260 s of user and 97 s of system time). Its longest simulation took 5.1 minutes (`startup_pins` at ff_hot).
 
-CI's budget is 30 minutes of wall time and 200 CPU minutes on 8 cores, with no simulation over 10 minutes. The run is within all three.
+CI's budget is 30 minutes of wall time and 200 CPU minutes on 8 cores, with no simulation over 10 minutes. That run was within all three.
+
+## On the slower machine
+
+The clean-clone CI run of commit 3a4ba28 (the loop and start-up rework: lag in the divider, bias core released by its current, slow-ramp bench, configuration `lonchop_loop`), run as above, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 59 min 18 s of wall time and 373.7 CPU minutes (22279 s of user and 143 s of system time), and its longest simulation 13.7 minutes (`startup_pins` at ff_hot). For its last 25 minutes a `signoff sim` run of the corner crossings with four jobs shared the machine. It is over all three limits of the budget, and `signoff/pending` lists that as `ci_budget`.
+
+The machine is slower than the one of the runs below. `signoff sim` of `ripple` at tt, ss_cold and ff_hot with its 10 samples each, with 8 jobs and nothing else running:
+
+| Tree | CPU minutes | Wall time |
+|---|---|---|
+| Commit 63c9a17 (the circuits of commit 4d52581) | 55.2 | 7.6 min |
+| Commit 3a4ba28 | 61.6 | 8.9 min |
+
+The same 33 runs took 23.6 CPU minutes in the CI run of commit 4d52581, so this machine takes 2.34 times the CPU time, and the rework adds about 12 % to a chopped transient (its cause was not traced). The `startup` deck was made cheaper with the rework: reltol 1e-3 and a 5 ns step limit take a run from 13 to about 5 minutes with the same figures (design note "Start-up overshoot from the divider's lag"). Scaled by 2.34, the run of commit 4d52581 would take about 52 minutes and 326 CPU minutes here, so the budget on this machine needs about 40 % of the CPU time cut with every check kept, beyond the `startup` change. No such cut was tried yet: the largest benches, `dropout` and `ripple`, are where it would start.
 
 | Run | Wall time | CPU minutes | Longest simulation |
 |---|---|---|---|
@@ -13,6 +26,7 @@ CI's budget is 30 minutes of wall time and 200 CPU minutes on 8 cores, with no s
 | Commit c899af3, the two configurations side by side | 30.8 min | 177.6 | 8.4 min (`startup_pins`) |
 | Commit 4d52581, shorter `ea_gain` sweep and `startup_pins` window, `model`'s transient beside its block runs | 22.4 min | 139.3 | 5.1 min (`startup_pins`) |
 | Commit 7583876, documents only on top of 4d52581 | 23.1 min | 148.1 | 4.8 min (`startup`) |
+| Commit 3a4ba28, the loop and start-up rework, on the slower machine (the corner crossings shared it for 25 minutes) | 59.3 min | 373.7 | 13.7 min (`startup_pins`) |
 
 The controller as logic took the three benches that shift frames from 98.4 to 6.5 CPU minutes (design note "Controller as logic in the analog benches"). The last three changes shortened the chain of long runs at the end of the run, and changed no figure (design note "CI time after the controller became logic"). Running the two configurations side by side was slower and was backed out. The runs of commits 4d52581 and 7583876 printed the same figures in every row, and their times differ by 3 % in wall time and 6 % in CPU time, which is how much two runs of the same work vary on this machine.
 

@@ -15,16 +15,12 @@ The former start-up tied PCORE to NCORE through XMS3 until an lvt sense device o
 
 ## Result
 
-The same bench on the working tree with the fix (and the loop's rework of the design note "Loop crossing over the whole range") printed:
-
 | Run | tt | ss_cold | ff_hot | ss_hot | ff_cold | ff_hot_low | ff_hot_res_high | ss_cold_res_low |
 |---|---|---|---|---|---|---|---|---|
 | Release, commit 63c9a17 (V) | 1.3127 | 1.5785 | | | | | | 1.5799 |
-| Release, the fix (V) | 1.2101 | 1.2195 | 1.2116 | 1.2091 | 1.2193 | 1.2108 | 1.2103 | 1.2254 |
+| Release, commit 3a4ba28 (V) | 1.2037 | 1.2111 | 1.2047 | 1.2055 | 1.2116 | 1.2043 | 1.2041 | 1.2165 |
 
-Over 10 mismatch samples at ss_cold the release runs from 1.2165 to 1.2306 V. The release is now set by the output itself: VOUT enters 1.2 V - 12 mV as soon as VIN passes it by the pass device's drop at 1 mA, so the bias and the loop are running before that. `startup` still settles within 20 us at every corner and crossing, with at most 21.3 mV of overshoot (ff_cold), and the quiescent current at tt is 86.0 uA.
-
-The fix's runs were the start-up's own working tree before the loop's rework joined it; the signed-off figures are those of the datasheet's run.
+The corners' figures of commit 3a4ba28 come from its clean-clone CI run and the crossings' from its corner-crossing run, schematic with the error amplifier extracted, no mismatch. Over 10 mismatch samples at ss_cold the CI run gives 1.2037 to 1.2197 V. The release is now set by the output itself: VOUT enters 1.2 V - 12 mV as soon as VIN passes it by the pass device's drop at 1 mA, so the bias and the loop are running before that. `startup` settles within 20.0 us at the three corners and within 29.8 us at the crossings, and the quiescent current at tt is 86.3 uA, in the same runs.
 
 ## Status
 

@@ -39,4 +39,4 @@ A fix must give XMCB at least 25 mV more V_SD at ff, 1.6 V, 105 C and no load, a
 
 ## Status
 
-Not fixed. `load_saturation` and `atest_leak_saturation` stay missed at ff_hot_low.
+Fixed by the driver's VIN divider of twelve units over eight (m = 0.4, PG = 2.04 EO - 0.417 VIN), taken for the loop's rework (design note "Loop crossing over the whole range"), which sets EO lower at light load. The corner-crossing run of commit 3a4ba28 (`make crossings`' benches, schematic with the error amplifier extracted, no mismatch) printed a least `load_saturation` margin of 60.9 mV at ff_hot_low with no load (XMCB) and 75.7 mV for `atest_leak_saturation` there, against -23.5 and -9.9 mV before.

@@ -24,3 +24,5 @@ The runs of steps 2 to 4 were ngspice runs of the `startup` deck as `signoff sim
 ## Status
 
 Fixed by step 4. Each run of the `startup` deck took 13 to 15 minutes on this machine, over the 10 minutes a simulation may take in CI, so the deck now sets reltol 1e-3 and a 5 ns step limit. On the circuit of step 4 that run printed the same settling times and 1.42, 3.59 and 1.66 mV of overshoot, within 0.4 mV of the run at reltol 1e-4 and 2 ns, in about 5.3 minutes instead of 13. KLU alone saved 12 %. The sign-off figures are those of the datasheet's run.
+
+The corner-crossing run of commit 3a4ba28 printed 32.8 mV of overshoot and 29.8 us of settling at ss_cold_res_low, against at most 10.1 mV and 19.7 us at the other crossings. The likely cause, not probed there: low resistors make the run timer faster while the slow, cold corner settles late, so C2B meets FB before VOUT has settled. Both are within their limits (60 mV and 100 us). A timer that waits for VOUT to enter its band, rather than for a fixed time, would remove it.

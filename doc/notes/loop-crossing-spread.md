@@ -32,9 +32,10 @@ Each is the corner-crossing run of `loop_ac` (and `ripple` where given) over tt,
 | 3 | lag of ratio 2.0 (6 units over 18) | 0.781 (ff_cold) | 63.9 | 6.30 / 5.64 | 9.07 / 6.78 |
 | 4 | V_R network units 2.0 times longer | 0.949 (ff_cold) | 59.0 | 4.28 / 4.75 | 7.71 / 5.75 |
 | 5 | V_R network units 1.75 times longer | 0.864 (ff_cold) | 61.6 | 5.16 / 5.15 | 8.34 / 6.22 |
+| 5, with the start-up work | C2B switched onto FB after start-up, bias core released by its current, INB 5 uA | 0.864 (ff_cold) | 62.1 | 5.14 / 5.07 | 8.34 / 6.23 |
 
-Attempt 1 missed the 1 MHz limit. Attempt 3 met every loop row but left the chopped error at ss_hot 9 % under its 10 mV; attempt 4 crossed over the 0.9 MHz aim at ff_cold. Attempt 5 is the design: A is 88 at tt (65.7 with XCEO), the crossing runs from 0.413 MHz (ss_hot) to 0.864 MHz (ff_cold), and the least phase margin is at ff_hot_res_high, 10 mA, 20 mOhm.
+Attempt 1 missed the 1 MHz limit. Attempt 3 met every loop row but left the chopped error at ss_hot 9 % under its 10 mV; attempt 4 crossed over the 0.9 MHz aim at ff_cold. Attempt 5 is the design: A is 88 at tt (65.7 with XCEO), the crossing runs from 0.412 MHz (ss_hot) to 0.864 MHz (ff_cold), and the least phase margin is at ff_hot_res_high, 10 mA, 20 mOhm. The fixed lag made the start-up overshoot by 83 to 120 mV, so part of C2 is now switched in after start-up (design note "Start-up overshoot from the divider's lag"); the last row is the same corner-crossing run on the working tree with that switch, the bias core's new start-up and the cascode bias at 5 uA (design notes "Bias core released late on a slow supply ramp" and "Amplifier's NMOS mirror at the edge of saturation at ff_hot"). Over the eight corners its least amplifier / driver pole ratios are 5.14 / 5.07, both at ff_hot_res_high, 10 mA, 200 mOhm.
 
 ## Status
 
-Fixed by attempt 5. The figures of the signed-off corners are in the datasheet with their runs, and those of the crossings in `doc/crossings.md`.
+Fixed by attempt 5. The figures of the signed-off corners are in the datasheet with their runs, and those of the crossings in the corner-crossings page of the documents.
