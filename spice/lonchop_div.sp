@@ -70,7 +70,7 @@ XCL12 X2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XSL X2 RUN FB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * XSR with 0.1 MOhm charges C2B to REF from VIN near 1 V on, so C2B is within 4 mV of FB when RUN rises;
 * with 0.2 MOhm it was 20 to 25 mV short and the switch-in moved VOUT by 22 to 29 mV. It draws at most about
-* 5 uA from the reference, before VOUT is up.
+* 5 uA from the reference while VOUT comes up.
 XSR X2 RUNB RP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRP1 REF RP VSS sky130_fd_pr__res_high_po w=0.35 l=100
 

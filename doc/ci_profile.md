@@ -6,7 +6,7 @@ CI's budget is 30 minutes of wall time and 200 CPU minutes on 8 cores, with no s
 
 ## On the slower machine
 
-The clean-clone CI run of commit 3a4ba28 (the loop and start-up rework: lag in the divider, bias core released by its current, slow-ramp bench, configuration `lonchop_loop`), run as above, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 59 min 18 s of wall time and 373.7 CPU minutes (22279 s of user and 143 s of system time), and its longest simulation 13.7 minutes (`startup_pins` at ff_hot). For its last 25 minutes a `signoff sim` run of the corner crossings with four jobs shared the machine. It is over all three limits of the budget, and `signoff/pending` lists that as `ci_budget`.
+The clean-clone CI run of commit 3a4ba28 (the loop and start-up rework: lag in the divider, bias core released by its current, slow-ramp bench, configuration `lonchop_loop`), run as above, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 59 min 18 s of wall time and 373.7 CPU minutes (22279 s of user and 143 s of system time), and its longest simulation 13.7 minutes (`startup_pins` at ff_hot). For its last 25 minutes a `signoff sim` run of the corner crossings with four jobs shared the machine. The clean-clone CI run of commit 5804324 (documents only on top of 3a4ba28), alone on the machine, also ended with SIGNOFF PASS for the three configurations and exit 0, and took 61 min 0 s of wall time, 429.2 CPU minutes (25588 s of user and 164 s of system time) and 13.7 minutes for its longest simulation (`dropout` at ff_hot, 105 C). Both runs are over all three limits of the budget, and `signoff/pending` lists that as `ci_budget`.
 
 The machine is slower than the one of the runs below. `signoff sim` of `ripple` at tt, ss_cold and ff_hot with its 10 samples each, with 8 jobs and nothing else running:
 
@@ -27,6 +27,7 @@ The same 33 runs took 23.6 CPU minutes in the CI run of commit 4d52581, so this 
 | Commit 4d52581, shorter `ea_gain` sweep and `startup_pins` window, `model`'s transient beside its block runs | 22.4 min | 139.3 | 5.1 min (`startup_pins`) |
 | Commit 7583876, documents only on top of 4d52581 | 23.1 min | 148.1 | 4.8 min (`startup`) |
 | Commit 3a4ba28, the loop and start-up rework, on the slower machine (the corner crossings shared it for 25 minutes) | 59.3 min | 373.7 | 13.7 min (`startup_pins`) |
+| Commit 5804324, documents only on top of 3a4ba28, on the slower machine | 61.0 min | 429.2 | 13.7 min (`dropout`) |
 
 The controller as logic took the three benches that shift frames from 98.4 to 6.5 CPU minutes (design note "Controller as logic in the analog benches"). The last three changes shortened the chain of long runs at the end of the run, and changed no figure (design note "CI time after the controller became logic"). Running the two configurations side by side was slower and was backed out. The runs of commits 4d52581 and 7583876 printed the same figures in every row, and their times differ by 3 % in wall time and 6 % in CPU time, which is how much two runs of the same work vary on this machine.
 

@@ -218,7 +218,7 @@ RTL and routed gate netlist in Icarus, OpenSTA on the routed block, and the rout
 
 - The pass device leaks about 180 uA at ff_hot with its gate at VIN. A bleeder inside `lonchop_pass` senses that leakage and sinks about 298 uA from VOUT at ff_hot, 2.4 uA at tt and under 1 nA at ss_cold (a scratch operating-point bench, `signoff sim` at each corner). Because of it, the quiescent current at ff_hot is 414 uA, against 86.3 uA at tt (row `iq_corners`, stretch, in the clean-clone CI run of commit 3a4ba28).
 - The divider's lag capacitor is held at VREF while VIN comes up and switched onto FB 17 to 26 us after the start of a 10 us VIN ramp (an RC timer on VIN, 25 us; the `startup` bench's probe runs in the design note "Start-up overshoot from the divider's lag"). Before then the loop crosses about twice as high as the tables give. If VIN falls and comes back within about 75 us, the timer has not reset, the lag stays in, and a fast ramp may then overshoot by up to about 120 mV, as the fixed lag did. A slow ramp does not overshoot.
-- The pre-charge draws up to about 5 uA from VREF in the first microseconds of the ramp, before VOUT is up.
+- The pre-charge draws up to about 5 uA from VREF early in the ramp, and more than 1 uA until VOUT passes about 0.8 V (the same probe runs); a reference that sags under that load delays the start-up.
 - At no load the loop crosses unity near 10 kHz, so VOUT takes about 100 us to settle after chopping starts. It settles 6.9 mV high at tt with no load, and no minimum load is needed.
 - The static load regulation comes from the amplifier's finite gain: VOUT is 5 to 6 mV high at no load and 5 to 6 mV low at 10 mA, and chopping adds up to 3 mV at 10 mA.
 - A reading of FB, the pass gate or the bias node on ATEST goes through the test buffer and its 1.7 kOhm resistor. It reads low by the drop of the tester's current across about 2.1 kOhm of series resistance and switch, 5 to 6 mV at the pass gate and up to 3 mV at FB and the bias node at every corner (`signoff sim` of tbuf_settle and atest_read). Use it as an estimate.

@@ -17,7 +17,7 @@ C2 is split. C2A (6 units) stays across the lower string with C1 across the uppe
 | 1 | Timer cap made of NMOS gates | RUN rose about 5 us after the ramp began: the gate capacitance depleted at low G, so G followed VIN. Changed to 7.3 pF of MIM. |
 | 2 | MIM timer, 4.6 MOhm | `startup` printed at most 0.63 mV of overshoot, but `loop_ac` at the crossings then printed a unity gain of 2.228 MHz at ff_cold and 49.6 deg at ff_hot_res_high: XSL and XSR had been written with gate and source swapped (the kit's MOS subcircuits take drain, gate, source, body), so C2B never reached FB. The operating point at ff_cold showed C2B's node at 0.145 V against FB at 0.600 V. The start-up figures of this step are void. |
 | 3 | Pins in the kit's order, timer 3.45 MOhm (25 us), 50 fF from VIN to RUNB | With C2B really switched in, the `loop_ac` corner-crossing run gave back the loop figures of the fixed lag. RUN rose at 21.0 us (tt), 26.2 us (ss_cold) and 17.1 us (ff_hot). Before that fix RUN followed VIN through XI2P while VIN was below a threshold. But C2B was 20 to 25 mV below FB when it was switched in: through 0.2 MOhm it charged with a time constant of about 4.7 us, starting only once VIN passed about 1 V. The switch-in pulled FB down and VOUT overshot by 25.0 mV (tt), 28.8 mV (ss_cold) and 22.1 mV (ff_hot), settling at 27.6, 34.9 and 22.1 us. |
-| 4 | Pre-charge resistor 0.1 MOhm | C2B was within 1.7 mV (tt), 3.7 mV (ss_cold) and 2.1 mV (ff_hot) of FB when RUN rose, and the switch-in moved VOUT by at most 3.6 mV. `startup` settled at 14.85, 19.96 and 12.46 us with 1.34, 3.22 and 1.64 mV of overshoot. The reference gave at most 5.1 uA to the pre-charge (ff_hot), while VOUT was still below 0.1 V. |
+| 4 | Pre-charge resistor 0.1 MOhm | C2B was within 1.7 mV (tt), 3.7 mV (ss_cold) and 2.1 mV (ff_hot) of FB when RUN rose, and the switch-in moved VOUT by at most 3.6 mV. `startup` settled at 14.85, 19.96 and 12.46 us with 1.34, 3.22 and 1.64 mV of overshoot. The reference gave at most 5.1 uA to the pre-charge (ff_hot, with VOUT at 10 mV), and more than 1 uA only until VOUT passed 0.8 to 0.9 V. |
 
 The runs of steps 2 to 4 were ngspice runs of the `startup` deck as `signoff sim` writes it, with the divider and bias subcircuits of each step and RUN, C2B's node, FB and the reference's current saved as well, and `benches/measure.py startup` on their output.
 
