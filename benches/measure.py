@@ -90,15 +90,30 @@ def dropout_point(vin, vout, fall):
     return below[0]
 
 
-def settle_time(time, value, target, band):
-    """Time after which the waveform stays within band of target to the end."""
+def last_outside(value, target, band):
+    """Index of the last point outside target +- band, or None if every point is inside; the last point must be inside."""
     outside = np.nonzero(np.abs(value - target) > band)[0]
     if len(outside) == 0:
-        return float(time[0])
-    last = outside[-1]
-    if last == len(time) - 1:
+        return None
+    if outside[-1] == len(value) - 1:
         raise MeasureError("the waveform is outside the band at the end of the run")
-    return float(time[last + 1])
+    return outside[-1]
+
+
+def settle_time(time, value, target, band):
+    """Time after which the waveform stays within band of target to the end."""
+    last = last_outside(value, target, band)
+    return float(time[0] if last is None else time[last + 1])
+
+
+def band_entry(x, value, target, band):
+    """x where the waveform enters target +- band for the last time, interpolated on the edge it crosses there."""
+    last = last_outside(value, target, band)
+    if last is None:
+        raise MeasureError("the waveform starts within the band")
+    edge = target + band if value[last] > target else target - band
+    share = (edge - value[last]) / (value[last + 1] - value[last])
+    return float(interpolate(x, last + 1, share))
 
 
 def overshoot(value, target):
@@ -138,6 +153,12 @@ def report_startup(folder):
     time, (vout,) = read_columns(folder / "startup.txt", 1)
     print(f"settle_us = {settle_time(time, vout, 1.2, 0.012) * 1e6:.4g}")
     print(f"overshoot_mv = {overshoot(vout, 1.2) * 1e3:.4g}")
+
+
+def report_release(folder):
+    """VIN at which VOUT enters 1.2 V +- 12 mV for the last time on the slow ramp."""
+    time, (vin, vout) = read_columns(folder / "release.txt", 2)
+    print(f"release_v = {band_entry(vin, vout, 1.2, 0.012):.5g}")
 
 
 def dropout_at(vin, vout, fall):
@@ -248,7 +269,7 @@ def report_forms(folder):
     print(f"command_difference_v = {difference:.4g}")
 
 
-REPORTS = {"loop": report_regulator_loop, "buffer_loop": report_buffer_loop, "startup": report_startup, "atest": report_atest, "dropout": report_dropout, "forms": report_forms}
+REPORTS = {"loop": report_regulator_loop, "buffer_loop": report_buffer_loop, "startup": report_startup, "release": report_release, "atest": report_atest, "dropout": report_dropout, "forms": report_forms}
 
 
 def main(argv):

@@ -15,29 +15,8 @@ RLOAD vout 0 1.2k
 .tran {ramp/2500} {1.1*ramp} 0 {ramp/1000}
 .control
 run
-* release_v: VIN where VOUT enters 1.2 V +- 12 mV for the last time, if it stays in to the end of the run;
-* found between the last point outside the band and the next, on the edge that VOUT crossed there
-let vo = v(vout)
-let vi = v(vin)
-let n = length(vo)
-let k = vector(n)
-let outside = abs(vo - 1.2) gt 0.012
-let last_out = vecmax(outside*k)
-if outside[0] eq 0
-  echo "startup_slow: VOUT starts within the band: no release_v"
-else
-  if last_out ge n - 1
-    echo "startup_slow: VOUT is not within 12 mV of 1.2 V at the end of the run: no release_v"
-  else
-    let first_in = last_out + 1
-    let edge = 1.188
-    if vo[last_out] gt 1.2
-      let edge = 1.212
-    end
-    let share = (edge - vo[last_out])/(vo[first_in] - vo[last_out])
-    let release_v = vi[last_out] + share*(vi[first_in] - vi[last_out])
-    print release_v
-  end
-end
+* release_v, VIN where VOUT enters 1.2 V +- 12 mV for the last time, is found by benches/measure.py release
+wrdata release.txt v(vin) v(vout)
+echo "startup_slow: ramp written"
 .endc
 .end

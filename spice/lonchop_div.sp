@@ -66,7 +66,8 @@ XCL12 X2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * C2B waits on REF through XSR and XRP1 while VIN comes up, and is switched onto FB by XSL once RUN rises,
 * 17 to 26 us after the 10 us VIN ramp begins. Both switches see about 0.6 V with their gates at VIN, so
 * the NMOS alone conducts.
-* XSL: 1.0 kOhm at ss_cold and 1.6 V (operating point), well below the 7 kOhm of C2B at 1 MHz.
+* XSL: 1.06 kOhm at ss and -40 C (operating point of the switch alone, gate at 1.6 V, both ends at 0.6 V),
+* well below the 7 kOhm of C2B at 1 MHz.
 XSL X2 RUN FB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * XSR with 0.1 MOhm charges C2B to REF from VIN near 1 V on, so C2B is within 4 mV of FB when RUN rises;
 * with 0.2 MOhm it was 20 to 25 mV short and the switch-in moved VOUT by 22 to 29 mV. It draws at most about

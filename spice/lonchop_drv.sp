@@ -89,8 +89,9 @@ XMREP IREP IREP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0
 * V_R network, V_REP = 2.04 VR - 0.417 VIN
 * The feedback network with every unit 1.75 times longer, so that EO = VR still puts PG at the replica's gate
 * voltage. Its Thevenin resistance at VR, 0.26 MOhm at tt against 0.15 MOhm for a plain copy, is in series with
-* R_EA in the amplifier's gain: 88 at tt, which holds the chopped 10 mA error within 8.4 mV at ss_hot. The
-* divider's lag keeps the crossing within 0.87 MHz at ff_cold.
+* R_EA in the amplifier's gain: 88 at tt, which held the chopped 10 mA error to 8.35 mV at ss_hot, while the
+* divider's lag held the crossing to 0.864 MHz at ff_cold (corner-crossing run of the loop rework, design note
+* "Loop crossing over the whole range").
 XRVUP0 VIN vup1 VSS sky130_fd_pr__res_high_po w=0.35 l=105
 XRVUP1 vup1 vup2 VSS sky130_fd_pr__res_high_po w=0.35 l=105
 XRVUP2 vup2 vup3 VSS sky130_fd_pr__res_high_po w=0.35 l=105
