@@ -97,7 +97,7 @@ Every figure below is from the clean-clone CI run of commit 3a4ba28 (`.ci/run`, 
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make ci_profile` | Prints the CPU time of each bench, check and fault from `build/signoff` after a run |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit 3a4ba28, with an empty HOME, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 59.3 minutes of wall time and 373 CPU minutes on 8 cores, and its longest simulation 13.7 minutes (`startup_pins` at ff_hot), over CI's budget of 30 minutes, 200 CPU minutes and 10 minutes a simulation, and `signoff/pending` lists that. The run of the next commit, documents only, took 61.0 minutes and 429.2 CPU minutes with the same verdicts. The same work took 22.4 minutes and 139.3 CPU minutes at commit 4d52581 on a faster machine: this one runs the same ripple bench in 2.34 times the CPU time. The profile, and the CPU time that the work still to come may take, are in `doc/ci_profile.md`. The three benches that shift frames into the controller run it as logic, and only the power-up bench of the test pins solves its cells in transistors.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit 18c8172, with an empty HOME, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 191.5 CPU minutes on 8 cores and its longest simulation 8.7 minutes (`startup_pins` at ff_hot), within CI's budget of 200 CPU minutes and 10 minutes a simulation, and 34.8 minutes of wall time, over the budget of 30 minutes because other simulations shared the machine for most of the run; `signoff/pending` lists that. The profile, and the CPU time that the work still to come may take, are in `doc/ci_profile.md`. The three benches that shift frames into the controller run it as logic, and only the power-up bench of the test pins solves its cells in transistors.
 
 ## Layout
 

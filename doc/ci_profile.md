@@ -4,6 +4,34 @@ The clean-clone CI run of commit 4d52581 (`bash .ci/run` in a fresh clone, with 
 
 CI's budget is 30 minutes of wall time and 200 CPU minutes on 8 cores, with no simulation over 10 minutes. That run was within all three.
 
+## Commit 18c8172, back on the faster machine
+
+The clean-clone CI run of commit 18c8172, run as above on the 8-core machine of commit 4d52581, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 34 min 48 s of wall time and 191.5 CPU minutes (11357 s of user and 135 s of system time), and its longest simulation 8.7 minutes (`startup_pins` at ff_hot). The CPU time and the longest simulation are within the budget and the wall time is not. For most of its spec group four to six single-threaded ngspice runs of the reference filter's design shared the machine, so the 8 CI jobs had fewer than 8 cores: the spec group took 1664 s, against 1117 s in an earlier run of the same commit that a restart of the machine cut short after its spec group. The per-run times below are wall times of each run, so the shared machine inflates them too (33 `ripple` runs took 37.1 minutes here, and 25.9 CPU minutes in a `signoff sim` of the same runs with 8 jobs alone on this machine).
+
+```
+configuration  group    item                          runs  cpu min  longest min
+lonchop        spec     dropout                         18     56.2          7.2
+lonchop        spec     ripple                          33     37.1          1.5
+lonchop        spec     startup_pins                     3     24.5          8.7
+lonchop        spec     chop_residual                    3     15.3          5.2
+lonchop        spec     iq                               3     15.0          5.1
+lonchop        spec     load_step                        3     10.7          3.7
+lonchop        faults   divider_lower_string_short       8      9.8          3.8
+lonchop        spec     model                            3      8.2          2.7
+lonchop        spec     startup                          6      6.0          2.1
+lonchop        spec     regulation                       3      5.2          1.8
+lonchop_loop   spec     loop_ac                        120      5.0          0.1
+lonchop        spec     dc_error_unchopped              33      4.8          0.2
+lonchop        spec     atest_read                       6      4.1          0.8
+lonchop_ea     spec     ea_gain                          6      4.1          0.8
+lonchop        spec     loop_ac                         72      3.9          0.2
+lonchop        spec     tctl_forms                       2      3.2          3.1
+lonchop        spec     mux_select                       6      2.7          0.5
+lonchop        spec     startup_slow                    26      2.4          0.3
+(the other 17 items under 2 minutes each)
+total: 487 runs, 223.8 cpu min; longest run 8.7 min
+```
+
 ## On the slower machine
 
 The clean-clone CI run of commit 3a4ba28 (the loop and start-up rework: lag in the divider, bias core released by its current, slow-ramp bench, configuration `lonchop_loop`), run as above, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 59 min 18 s of wall time and 373.7 CPU minutes (22279 s of user and 143 s of system time), and its longest simulation 13.7 minutes (`startup_pins` at ff_hot). For its last 25 minutes a `signoff sim` run of the corner crossings with four jobs shared the machine. The clean-clone CI run of commit 5804324 (documents only on top of 3a4ba28), alone on the machine, also ended with SIGNOFF PASS for the three configurations and exit 0, and took 61 min 0 s of wall time, 429.2 CPU minutes (25588 s of user and 164 s of system time) and 13.7 minutes for its longest simulation (`dropout` at ff_hot, 105 C). Both runs are over all three limits of the budget, and `signoff/pending` lists that as `ci_budget`.
@@ -28,6 +56,7 @@ The same 33 runs took 23.6 CPU minutes in the CI run of commit 4d52581, so this 
 | Commit 7583876, documents only on top of 4d52581 | 23.1 min | 148.1 | 4.8 min (`startup`) |
 | Commit 3a4ba28, the loop and start-up rework, on the slower machine (the corner crossings shared it for 25 minutes) | 59.3 min | 373.7 | 13.7 min (`startup_pins`) |
 | Commit 5804324, documents only on top of 3a4ba28, on the slower machine | 61.0 min | 429.2 | 13.7 min (`dropout`) |
+| Commit 18c8172, the slow-ramp release found in `measure.py`, back on the faster machine (other simulations shared it) | 34.8 min | 191.5 | 8.7 min (`startup_pins`) |
 
 The controller as logic took the three benches that shift frames from 98.4 to 6.5 CPU minutes (design note "Controller as logic in the analog benches"). The last three changes shortened the chain of long runs at the end of the run, and changed no figure (design note "CI time after the controller became logic"). Running the two configurations side by side was slower and was backed out. The runs of commits 4d52581 and 7583876 printed the same figures in every row, and their times differ by 3 % in wall time and 6 % in CPU time, which is how much two runs of the same work vary on this machine.
 
