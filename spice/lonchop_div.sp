@@ -76,16 +76,18 @@ XSR X2 RUNB RP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 XRP1 REF RP VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * run timer
-* 3.45 MOhm into 7.3 pF of MIM: G follows VIN with a time constant of 25 us, so RUN rises once the regulator
-* has settled after a 10 us ramp, and follows a slow ramp closely. MIM rather than gate capacitance, whose
-* depletion at low G let G follow VIN and set RUN early. In steady state G sits at VIN and neither inverter
-* conducts.
-XRT1 VIN T1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRT2 T1 T2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRT3 T2 T3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRT4 T3 T4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRT5 T4 T5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-XRT6 T5 G VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+* 5.0 MOhm (4.9 at -40 C, 5.3 at 105 C) into 7.3 pF of MIM: G follows VIN slowly, so RUN rises once the
+* regulator has settled after a 10 us ramp, and follows a slow ramp closely. res_high_po rather than
+* res_xhigh_po, whose ngspice model is a behavioural resistor that cost 11 % of a ripple run; the length
+* keeps the -40 C value of the earlier res_xhigh_po string, where the start-up is slowest. MIM rather than
+* gate capacitance, whose depletion at low G let G follow VIN and set RUN early. In steady state G sits at
+* VIN and neither inverter conducts.
+XRT1 VIN T1 VSS sky130_fd_pr__res_high_po w=0.35 l=860
+XRT2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=860
+XRT3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.35 l=860
+XRT4 T3 T4 VSS sky130_fd_pr__res_high_po w=0.35 l=860
+XRT5 T4 T5 VSS sky130_fd_pr__res_high_po w=0.35 l=860
+XRT6 T5 G VSS sky130_fd_pr__res_high_po w=0.35 l=860
 * two footprints, m3_2 over m3_1
 XCT1 G VSS sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 XCT2 G VSS sky130_fd_pr__cap_mim_m3_2 w=30 l=30

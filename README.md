@@ -39,6 +39,7 @@ TSCK, TSDI, RST_N -> lonchop_pulldown -> lonchop_tctl (key 0xA5) -> MUX_EN, SEL,
 | Bias | `spice/lonchop_bias.sp` | Flat mirrors from the 1 uA input, constant-gm core with a start-up released by the core's current, bias test node |
 | Test mux | `spice/lonchop_mux.sp` | Decoder, break-before-make drivers, T-switches shunted when off, series res_high_po (and 1.7 kOhm more on the buffered path), MOS clamps |
 | Pull-downs | `spice/lonchop_pulldown.sp` | Poly resistors to VSS on RST_N, TSCK, TSDI and the four command nets |
+| Reference filter | `spice/lonchop_reff.sp` | Pre-filter, R_F and a T-switch onto a 100 pF hold capacitor sampled for 4 of every 256 clock periods, a unity-gain buffer to REF, a clock-present detector and an eight-bit counter in transistors. Simulated alone (`reff_block`), and not yet placed in the core |
 | Test controller | `rtl/lonchop_tctl.sv` | Frame shift register, bit counter, key compare and command register, routed by `flow/flow.sh`; its SPICE is written to `build/flow/lonchop_tctl.sp`, and its logic form for `d_cosim` (`flow/tctl_logic.py`) to `build/flow/lonchop_tctl_logic.sp` and `.vvp` |
 | Core | `spice/lonchop_core.sp` | The analog blocks wired, 3.6 pF at VREF, with the controller's four command nets as ports |
 | Top | `spice/lonchop.sp` | `lonchop_core`, the pull-downs and the controller, with the pins of the datasheet |
