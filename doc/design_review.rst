@@ -320,7 +320,7 @@ The margin and CI work was reviewed on commit 1ccb247, from a clean-clone CI run
 Review of the reference filter and drawn-core plan
 --------------------------------------------------
 
-These findings were made on the plan of the reference filter and of the drawn core, which are not built yet. Each stays open until its covering run is made.
+These findings were made on the plan of the reference filter and of the drawn core. The filter is built and simulated alone, and not yet placed in the core; the drawn core is not built. Each stays open until its covering run is made.
 
 .. list-table::
    :header-rows: 1
@@ -345,12 +345,12 @@ These findings were made on the plan of the reference filter and of the drawn co
      - The operating point cannot find the sampling switch closed, so the hold capacitor floats near VIN/2 in every static bench.
      - major
      - The block is in track at DC, at power-up and with a stopped clock, set by a clock-present detector.
-     - Open: the core's operating point at every corner and the 30 ss_cold samples, and a run with CLK stopped for 30 us.
+     - Partly covered: ``reff_block``, the block alone in the clean-clone CI run of commit 929f6be, finds it in track at the operating point with C_S within 0.0064 uV of VREF (ff_hot), and back in track 0.19 to 0.83 us after a 30 us stop of CLK with C_S within 0.018 mV. Open: the core's operating point at every corner and the 30 ss_cold samples, with the filter in the core.
    * - R4
      - A buffer holding the far side of the switch would drive the reference through R_F, so the pin would follow its offset.
      - major
      - A T-switch whose middle node the buffer holds, and R_F of at least 100 kOhm.
-     - Open: the filter's own bench with 100 pF behind 10 kOhm at VREF.
+     - Partly covered: ``reff_block``, the block alone with 100 pF behind 10 kOhm at VREF in the clean-clone CI run of commit 929f6be, prints a net charge of 0.17 to 0.24 fC into C_S a sample, a shift of at most 0.2 mV at VOUT by the model (design note "Sample charge of the T-switch"). Open: the buffer's worst mismatch sample.
    * - R5
      - Extracting the pass device would put 640 BSIM4 instances into every regulator bench, 5.3 times slower than one device of m = 640.
      - major

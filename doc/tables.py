@@ -15,7 +15,7 @@ END = "<!-- tables end -->"
 
 # benches whose figures come from the model, from a block alone, or from the controller
 MODEL_BENCHES = {"model", "noise_model"}
-BLOCK_BENCHES = {"buffer_dc", "buffer_ac", "tbuf_ac", "clkgen", "ea_gain"}
+BLOCK_BENCHES = {"buffer_dc", "buffer_ac", "tbuf_ac", "clkgen", "ea_gain", "reff_block"}
 LOGIC_BENCHES = {"controller_sim", "controller_reset", "controller_flow", "tctl_forms"}
 
 

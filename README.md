@@ -49,29 +49,30 @@ The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 3a4ba28 (`.ci/run`, which runs `signoff run` on the three configurations), and is the worst over the tt, ss_cold and ff_hot corners that the row runs at, or over those and the five corner crossings where the row says eight corners. The error amplifier is simulated from its extracted layout and every other block from its schematic. The noise and model rows come from the model, and the controller rows from its logic simulation and timing, but the comparison of its two forms, which is an ngspice run. The datasheet gives the conditions and the margin of each row.
+Every figure below is from the clean-clone CI run of commit 929f6be (`.ci/run`, which runs `signoff run` on the three configurations), and is the worst over the tt, ss_cold and ff_hot corners that the row runs at, or over those and the five corner crossings where the row says eight corners. The error amplifier is simulated from its extracted layout and every other block from its schematic. The noise and model rows come from the model, and the controller rows from its logic simulation and timing, but the comparison of its two forms, which is an ngspice run. The datasheet gives the conditions and the margin of each row.
 
 | Row | Condition | Figure | Limit | Status |
 |---|---|---|---|---|
 | Mean VOUT error | 1 mA, chopping, every corner | 0.38 mV (ff_hot) | 10 mV | met |
-| Untrimmed error | 1 mA, ss_cold, worst of 30 samples | 3.37 mV | 10 mV | met |
+| Untrimmed error | 1 mA, ss_cold, worst of 30 samples | 3.47 mV | 10 mV | met |
 | Dropout | 10 mA, every corner and temperature, larger of static and chopped | 217.1 mV (ss_cold, -40 C, chopped) | 250 mV | met |
 | Phase margin | 0.1 to 10 mA, 20 and 200 mOhm, both phases, eight corners | 62.1 deg (ff_hot_res_high, 10 mA, 20 mOhm) | 50 deg | met |
 | Unity-gain frequency | the same | 0.864 MHz (ff_cold, 10 mA) | 1 MHz | met |
 | EO and driver poles over the crossing | the same | 5.14 and 5.07 (ff_hot_res_high, 10 mA) | 3 | met |
-| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 1.17 mVpp (ss_cold) | 3 mVpp | met |
+| Chopping ripple | 10 mA, 200 mOhm, worst of 10 samples | 1.18 mVpp (ss_cold) | 3 mVpp | met |
 | Chopped VOUT error at 10 mA (project row) | 200 mOhm, no mismatch | 6.23 mV (ss_cold) | 10 mV | met |
 | ATEST leakage | ff_hot, mux off, ATEST at either rail | 5.9e-4 mV | 1 mV | met |
 | Quiescent current | tt, no load, chopping, VIN current | 86.3 uA | 100 uA | met |
 | Start-up settling | 10 us VIN ramp | 20.0 us (ss_cold) | 100 us | met |
-| Slow-ramp release (project row) | 4 ms ramp, chopper static, ss_cold also over 10 samples | 1.220 V (ss_cold sample 3) | 1.6 V | met |
+| Slow-ramp release (project row) | 4 ms ramp, chopper static, ss_cold also over 10 samples | 1.221 V (ss_cold sample 3) | 1.6 V | met |
 | Driver swing, low and high | pass gate as load | 0.011 V and 0.009 V | 0.25 V | met |
 | Driver phase margin | 0.1 and 10 mA | 74.2 deg | 50 deg | met |
 | Amplifier gain, extracted | static phases, alone, `lonchop_ea.toml` | 38.45 dB (ss_cold) | 34 dB | met |
-| Spread, chopped and held | ss_cold, sigma of 30, held through the test mode | 1.58 and 2.82 mV | ratio above 1 | met (1.79) |
+| Spread, chopped and held | ss_cold, sigma of 30, held through the test mode | 1.65 and 2.85 mV | ratio above 1 | met (1.73) |
 | Undershoot (stretch) | 0.1 to 10 mA, 1 us edge | 11.9 mV (ss_cold) | 50 mV | met |
 | ATEST reading of VOUT (stretch) | 20 us, 1 MOhm and 50 pF | 1.19 mV (ss_cold) | 2 mV | met |
 | Buffered ATEST reading (stretch) | FB, pass gate, bias node, tt | 5.11 mV (pass gate) | 2 mV | missed |
+| Reference filter alone (project rows) | filter mode, CLK stopped for 30 us; operating point with CLK static | back in track 0.83 us after the stop (ss_cold), C_S within 0.018 mV of VREF (ff_hot), 0.0064 uV at the operating point; 0.17 to 0.24 fC a sample | 5 us, 0.25 mV, 10 uV | met |
 | Noise (model, estimate) | 10 mA, 10 Hz to 100 kHz, chopper static, pair flicker removed | 44.2 uVrms (tt) | 60 uVrms | met |
 | Model agreement | 1 mA, model against transistors | 0.00063 mV (ff_hot) | 1 mV | met |
 | Controller bench | RTL and routed netlist, 4786 checks | 0 failures | 0 | met |
@@ -98,7 +99,7 @@ Every figure below is from the clean-clone CI run of commit 3a4ba28 (`.ci/run`, 
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make ci_profile` | Prints the CPU time of each bench, check and fault from `build/signoff` after a run |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit 18c8172, with an empty HOME, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 191.5 CPU minutes on 8 cores and its longest simulation 8.7 minutes (`startup_pins` at ff_hot), within CI's budget of 200 CPU minutes and 10 minutes a simulation, and 34.8 minutes of wall time, over the budget of 30 minutes because other simulations shared the machine for most of the run; `signoff/pending` lists that. The profile, and the CPU time that the work still to come may take, are in `doc/ci_profile.md`. The three benches that shift frames into the controller run it as logic, and only the power-up bench of the test pins solves its cells in transistors.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit 929f6be, with an empty HOME and the machine to itself, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 27.6 minutes of wall time and 178.7 CPU minutes on 8 cores, and its longest simulation 6.8 minutes (`startup_pins` at ff_hot), within CI's budget of 30 minutes, 200 CPU minutes and 10 minutes a simulation. The profile, and the CPU time that the work still to come may take, are in `doc/ci_profile.md`. The three benches that shift frames into the controller run it as logic, and only the power-up bench of the test pins solves its cells in transistors.
 
 ## Layout
 

@@ -4,6 +4,35 @@ The clean-clone CI run of commit 4d52581 (`bash .ci/run` in a fresh clone, with 
 
 CI's budget is 30 minutes of wall time and 200 CPU minutes on 8 cores, with no simulation over 10 minutes. That run was within all three.
 
+## Commit 929f6be, alone on the machine
+
+The clean-clone CI run of commit 929f6be (the run timer and the pull-downs in res_high_po, and the reference filter with its own bench, `reff_block`, but not yet in the core), run as above with nothing else on the machine, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 27 min 37 s of wall time and 178.7 CPU minutes (10577 s of user and 143 s of system time), and its longest simulation 6.8 minutes (`startup_pins` at ff_hot), within all three limits of the budget.
+
+```
+configuration  group    item                          runs  cpu min  longest min
+lonchop        spec     dropout                         18     42.5          5.3
+lonchop        spec     ripple                          33     30.8          1.2
+lonchop        spec     startup_pins                     3     19.4          6.8
+lonchop        spec     iq                               3     10.5          3.8
+lonchop        spec     chop_residual                    3      9.5          3.2
+lonchop        spec     load_step                        3      7.8          2.7
+lonchop        faults   divider_lower_string_short       8      7.4          2.9
+lonchop        spec     model                            3      6.0          2.0
+lonchop        spec     startup                          6      6.0          2.1
+lonchop        spec     regulation                       3      5.0          1.8
+lonchop_loop   spec     loop_ac                        120      4.5          0.1
+lonchop        spec     dc_error_unchopped              33      4.2          0.4
+lonchop        spec     reff_block                       3      4.1          1.5
+lonchop_ea     spec     ea_gain                          6      4.0          0.7
+lonchop        spec     tctl_forms                       2      2.8          2.8
+lonchop        spec     loop_ac                         72      2.6          0.1
+lonchop        spec     atest_read                       6      2.2          0.4
+(the other 18 items under 2 minutes each)
+total: 490 runs, 176.7 cpu min; longest run 6.8 min
+```
+
+That leaves 21 CPU minutes and 2.4 minutes of wall time for the work still to come. The reference filter's counter in transistors in every regulator bench would take about 100 CPU minutes more (design note "Cost of the filter's counter in the regulator benches"), so the filter can only go into the core with its counter as logic in those benches.
+
 ## Commit 18c8172, back on the faster machine
 
 The clean-clone CI run of commit 18c8172, run as above on the 8-core machine of commit 4d52581, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 34 min 48 s of wall time and 191.5 CPU minutes (11357 s of user and 135 s of system time), and its longest simulation 8.7 minutes (`startup_pins` at ff_hot). The CPU time and the longest simulation are within the budget and the wall time is not. For most of its spec group four to six single-threaded ngspice runs of the reference filter's design shared the machine, so the 8 CI jobs had fewer than 8 cores: the spec group took 1664 s, against 1117 s in an earlier run of the same commit that a restart of the machine cut short after its spec group. The per-run times below are wall times of each run, so the shared machine inflates them too (33 `ripple` runs took 37.1 minutes here, and 25.9 CPU minutes in a `signoff sim` of the same runs with 8 jobs alone on this machine).
@@ -34,7 +63,7 @@ total: 487 runs, 223.8 cpu min; longest run 8.7 min
 
 ## On the slower machine
 
-The clean-clone CI run of commit 3a4ba28 (the loop and start-up rework: lag in the divider, bias core released by its current, slow-ramp bench, configuration `lonchop_loop`), run as above, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 59 min 18 s of wall time and 373.7 CPU minutes (22279 s of user and 143 s of system time), and its longest simulation 13.7 minutes (`startup_pins` at ff_hot). For its last 25 minutes a `signoff sim` run of the corner crossings with four jobs shared the machine. The clean-clone CI run of commit 5804324 (documents only on top of 3a4ba28), alone on the machine, also ended with SIGNOFF PASS for the three configurations and exit 0, and took 61 min 0 s of wall time, 429.2 CPU minutes (25588 s of user and 164 s of system time) and 13.7 minutes for its longest simulation (`dropout` at ff_hot, 105 C). Both runs are over all three limits of the budget, and `signoff/pending` lists that as `ci_budget`.
+The clean-clone CI run of commit 3a4ba28 (the loop and start-up rework: lag in the divider, bias core released by its current, slow-ramp bench, configuration `lonchop_loop`), run as above, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 59 min 18 s of wall time and 373.7 CPU minutes (22279 s of user and 143 s of system time), and its longest simulation 13.7 minutes (`startup_pins` at ff_hot). For its last 25 minutes a `signoff sim` run of the corner crossings with four jobs shared the machine. The clean-clone CI run of commit 5804324 (documents only on top of 3a4ba28), alone on the machine, also ended with SIGNOFF PASS for the three configurations and exit 0, and took 61 min 0 s of wall time, 429.2 CPU minutes (25588 s of user and 164 s of system time) and 13.7 minutes for its longest simulation (`dropout` at ff_hot, 105 C). Both runs were over all three limits of the budget, which `signoff/pending` listed as `ci_budget` until the run of commit 929f6be above.
 
 The machine is slower than the one of the runs below. `signoff sim` of `ripple` at tt, ss_cold and ff_hot with its 10 samples each, with 8 jobs and nothing else running:
 
@@ -57,6 +86,7 @@ The same 33 runs took 23.6 CPU minutes in the CI run of commit 4d52581, so this 
 | Commit 3a4ba28, the loop and start-up rework, on the slower machine (the corner crossings shared it for 25 minutes) | 59.3 min | 373.7 | 13.7 min (`startup_pins`) |
 | Commit 5804324, documents only on top of 3a4ba28, on the slower machine | 61.0 min | 429.2 | 13.7 min (`dropout`) |
 | Commit 18c8172, the slow-ramp release found in `measure.py`, back on the faster machine (other simulations shared it) | 34.8 min | 191.5 | 8.7 min (`startup_pins`) |
+| Commit 929f6be, res_high_po in the run timer and the pull-downs, the reference filter's own bench | 27.6 min | 178.7 | 6.8 min (`startup_pins`) |
 
 The controller as logic took the three benches that shift frames from 98.4 to 6.5 CPU minutes (design note "Controller as logic in the analog benches"). The last three changes shortened the chain of long runs at the end of the run, and changed no figure (design note "CI time after the controller became logic"). Running the two configurations side by side was slower and was backed out. The runs of commits 4d52581 and 7583876 printed the same figures in every row, and their times differ by 3 % in wall time and 6 % in CPU time, which is how much two runs of the same work vary on this machine.
 

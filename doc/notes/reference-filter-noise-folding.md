@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first plan of the reference filter took its noise as a first-order low-pass at the pole f_p = D / (2 pi R_eq C_S). A model of the sampled network (`model/reference_filter.py`, `sampled_density`) gives more. Each sample integrates the reference through R_eq for T_S, so the reference's white noise up to about 1 / T_S folds into the band, and the variance held on C_S is that of a continuous RC with tau = R_eq C_S, 1 / D times more than the low-pass at f_p. With R_eq = 165 kOhm, C_S = 100 pF and D = 2/256, the model gave 47.4 uVrms of reference noise at VOUT against 7.1 uVrms for the low-pass, and a total of 66.0 uVrms with 44.2 uVrms for the rest of the regulator, over the 60 uVrms limit. A time-domain simulation of the switched RC driven by 200 nV/rtHz of white noise, a scratch script that was not kept, gave 25.5 uVrms on C_S against 25.8 from the sampled model.
+The first plan of the reference filter took its noise as a first-order low-pass at the pole f_p = D / (2 pi R_eq C_S). A model of the sampled network (`model/reference_filter.py`, `sampled_density`) gives more. Each sample integrates the reference through R_eq for T_S, so the reference's white noise up to about 1 / T_S folds into the band, and the variance held on C_S is that of a continuous RC with tau = R_eq C_S, 1 / D times more than the low-pass at f_p. With R_eq = 165 kOhm, C_S = 100 pF and D = 2/256, the model (`python3 model/reference_filter.py --r-eq 165e3 --window 200e-9 --current-pa 0 --rest-uvrms 44.2`) gave 47.4 uVrms of reference noise at VOUT against 7.1 uVrms for the low-pass, and a total of 66.0 uVrms with 44.2 uVrms for the rest of the regulator, over the 60 uVrms limit. A time-domain simulation of the switched RC driven by 200 nV/rtHz of white noise, a scratch script that was not kept, gave 25.5 uVrms on C_S against 25.8 from the sampled model.
 
 ## Fix
 
