@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The buffer B between C_S and REF is a two-stage Miller amplifier in unity gain: a pfet_01v8_lvt pair of 400/20 um a side in weak inversion, an nfet_01v8_lvt mirror, an NMOS output device that copies the mirror diode, and 29 pF with 200 kOhm of compensation, on 1.39 uA at tt with its 0.25 uA bias. Its systematic offset is within 20 uV at every corner from 1.4 to 1.95 V, its random offset 0.36 mV sigma over 30 samples at ss_cold (worst 1.20 mV), and its phase margin 76 to 84 deg with the 3.6 pF at REF and the chopper's 14.7 nA. Its output noise at REF from 10 Hz to 100 kHz is 30.0 uVrms at tt and 23.9 uVrms at ss_cold, against 10 uVrms. These figures come from ngspice runs of the buffer alone (DC, AC with the loop broken, `.noise` and a seeded operating point loop), which are not in the repository.
+The buffer B between C_S and REF is a two-stage Miller amplifier in unity gain: a pfet_01v8_lvt pair of 400/20 um a side in weak inversion, an nfet_01v8_lvt mirror, an NMOS output device that copies the mirror diode, and 29 pF with 200 kOhm of compensation, on 1.39 uA at tt with its 0.25 uA bias. Its systematic offset is within 20 uV at every corner from 1.4 to 1.95 V, its random offset 0.36 mV sigma over 30 samples at ss_cold (worst 1.20 mV), and its phase margin 76 to 84 deg with the 3.6 pF at REF and the chopper's 14.7 nA. These figures come from ngspice runs of the buffer alone (DC, AC with the loop broken and a seeded operating point loop), which are not in the repository. The `reff_noise` bench, the whole block in track with REF loaded as in the core, gives 30.1 uVrms at REF from 10 Hz to 100 kHz at tt, 23.8 at ss_cold and 38.1 at ff_hot (`signoff sim` at the three corners), against 10 uVrms; row `reff_ref_noise` stands in `signoff/pending`.
 
 Placed in a copy of the regulator in front of REF, with REF fed from the VREF pin directly, `ripple` at tt printed 1.34 mVpp and 7.64 mV of chopped error at 10 mA, against 0.23 mVpp and 5.63 mV without it. The likely cause, not confirmed: the chopper's 14.7 nA, which starts with the chopping at t = 0, pulls REF down by about 1.2 mV through the buffer's 26 kHz loop and REF recovers over about 10 us, across the bench's window from 2.95 to 4.95 us.
 
