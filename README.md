@@ -99,7 +99,7 @@ Every figure below is from the clean-clone CI run of commit 929f6be (`.ci/run`, 
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make ci_profile` | Prints the CPU time of each bench, check and fault from `build/signoff` after a run |
 
-The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit 929f6be, with an empty HOME and the machine to itself, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 27.6 minutes of wall time and 178.7 CPU minutes on 8 cores, and its longest simulation 6.8 minutes (`startup_pins` at ff_hot), within CI's budget of 30 minutes, 200 CPU minutes and 10 minutes a simulation. The profile, and the CPU time that the work still to come may take, are in `doc/ci_profile.md`. The three benches that shift frames into the controller run it as logic, and only the power-up bench of the test pins solves its cells in transistors.
+The test command is `make test`. CI runs it through `.ci/run`, which installs the Python packages (pytest, numpy, scipy, matplotlib), checks that the tools are on the path and prints `signoff/pending`. `make test` builds the amplifier's layout and the routed controller before `signoff run`. The clean-clone CI run of commit 929f6be, with an empty HOME and the machine to itself, ended with SIGNOFF PASS for `lonchop`, `lonchop_ea` and `lonchop_loop` and exited with 0. It took 27.6 minutes of wall time and 178.7 CPU minutes on 8 cores, and its longest simulation 6.8 minutes (`startup_pins` at ff_hot), within CI's budget of 30 minutes, 200 CPU minutes and 10 minutes a simulation. The run of commit dde35b5, which adds the reference filter's noise bench, took 25.2 minutes and 164.6 CPU minutes and ended with SIGNOFF OPEN for `lonchop`, whose one failing row, the filter's noise at REF, stands in `signoff/pending`, and SIGNOFF PASS for the other two. The profile, and the CPU time that the work still to come may take, are in `doc/ci_profile.md`. The three benches that shift frames into the controller run it as logic, and only the power-up bench of the test pins solves its cells in transistors.
 
 ## Layout
 

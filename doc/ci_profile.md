@@ -87,6 +87,7 @@ The same 33 runs took 23.6 CPU minutes in the CI run of commit 4d52581, so this 
 | Commit 5804324, documents only on top of 3a4ba28, on the slower machine | 61.0 min | 429.2 | 13.7 min (`dropout`) |
 | Commit 18c8172, the slow-ramp release found in `measure.py`, back on the faster machine (other simulations shared it) | 34.8 min | 191.5 | 8.7 min (`startup_pins`) |
 | Commit 929f6be, res_high_po in the run timer and the pull-downs, the reference filter's own bench | 27.6 min | 178.7 | 6.8 min (`startup_pins`) |
+| Commit dde35b5, the reference filter's noise bench (SIGNOFF OPEN for `lonchop`: its one failing row, `reff_ref_noise`, stands in `signoff/pending`) | 25.2 min | 164.6 | 5.5 min (`dropout`) |
 
 The controller as logic took the three benches that shift frames from 98.4 to 6.5 CPU minutes (design note "Controller as logic in the analog benches"). The last three changes shortened the chain of long runs at the end of the run, and changed no figure (design note "CI time after the controller became logic"). Running the two configurations side by side was slower and was backed out. The runs of commits 4d52581 and 7583876 printed the same figures in every row, and their times differ by 3 % in wall time and 6 % in CPU time, which is how much two runs of the same work vary on this machine.
 
