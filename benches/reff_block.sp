@@ -1,30 +1,10 @@
 Lonchop reference filter alone: operating point, filter mode and a stopped clock
-.include ../spice/lonchop_reff.sp
+.include reff_board.inc
 
-* reference, a bandgap's 100 pF behind 10 kOhm
-VREFS vrefs 0 0.6
-RREF vrefs vref 10k
-CPIN vref 0 100p
-
-* supply and the buffer's bias sink
-VIN vin 0 {vdd}
-IIB ib 0 0.25u
-
-* clock from the pin, stopped at tstop for 30 us
+* clock stopped at tstop for 30 us
 .param tstop=27.05u
 .csparam tstop={tstop}
 .csparam vdd={vdd}
-VCKP clkp 0 PULSE(0 {vdd} 50n 2n 2n 48n 100n)
-BCLK clks 0 V=v(clkp)*(time < {tstop} ? 1 : 0)
-RCLK clks clk 1k
-
-* REF as the core loads it: 3.6 pF, and the gate-end chopper's draw, 14.7 nA through about 275 kOhm
-XCREF1 ref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCREF2 ref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-RTR ref fbm 275k
-VFB fbm 0 0.596
-
-XR vin 0 vref clk ib ref lonchop_reff
 
 * filter mode from t = 0, counter at 250, C_S at VREF
 * The first window then opens at the sixth falling CLK edge, 0.6 us in.
