@@ -16,5 +16,5 @@ The first two were differences between the block alone and the block in the proj
 
 - The leak is five pfet_01v8 in series, four 20 um and one 19 um long, 99 um in all.
 - The window latch's nodes are renamed `window_n`, `window`, `window_set` and `window_clear`.
-- The next revision of the clocking has a 4 um keeper NMOS on each master, which lets the transmission gate write a 1 at ss_cold, and a 100 kOhm keeper on each slave. With it, `reff_block` opens windows of 397 to 398 ns every 25.6 us at tt, ss_cold and ff_hot (clean-clone CI run of commit 929f6be).
+- The next revision of the clocking has a 4 um keeper NMOS on each master, which lets the transmission gate write a 1 at ss_cold, and a 100 kOhm keeper on each slave. With it, `reff_block` opens windows of 397 to 399 ns every 25.6 us at tt, ss_cold and ff_hot (clean-clone CI run of commit 929f6be).
 - The window was widened from 2 to 4 clock periods: the request is cleared when bit 2 rises rather than bit 1 (design note "Reference noise folding in the sampled filter").
